@@ -1,0 +1,1 @@
+"""Measurement and model fitting for the lofsweep transmitter."""

@@ -1,0 +1,152 @@
+"""Figures of the deck benches, from the waveforms that each deck wrote in its run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, waves
+from .waves import WaveformError
+
+FREQUENCY_TOLERANCE = 0.01
+AMPLITUDE_TOLERANCE_DB = 1.0
+SMOOTHING_CYCLES = 4
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def tune_steps(columns):
+    """(tune volts, frequency, ring current, bias current, buffer current) of each staircase step."""
+    t = columns["time"]
+    steps = [step for step in measure.plateaus(t, columns["v(vtune)"], least=10e-9)]
+    if len(steps) < 2:
+        raise WaveformError(f"{len(steps)} tune steps found in v(vtune), fewer than 2")
+    found = []
+    for start, stop, level in steps:
+        start = stop - 0.6 * (stop - start)
+        hertz = measure.frequency(t, columns["v(out)"], start, stop)
+        ring, bias, buffer = (abs(measure.average(t, columns[name], start, stop)) for name in ("i(vddr)", "i(vddb)", "i(vddf)"))
+        found.append((level, hertz, ring, bias, buffer))
+    return found
+
+
+def vco_tune(folder):
+    columns = waves.read(folder / "vco_tune.txt", ["v(vtune)", "v(out)", "i(vddr)", "i(vddb)", "i(vddf)"])
+    steps = tune_steps(columns)
+    for index, (level, hertz, ring, bias, buffer) in enumerate(steps):
+        report(f"tune{index}_v", level)
+        report(f"tune{index}_ghz", hertz / 1e9)
+        report(f"tune{index}_ring_ua", ring * 1e6)
+        report(f"tune{index}_buffer_ua", buffer * 1e6)
+    report("fmin_ghz", min(step[1] for step in steps) / 1e9)
+    report("fmax_ghz", max(step[1] for step in steps) / 1e9)
+    report("bias_ratio_pct", max(100 * step[3] / step[2] for step in steps))
+
+
+def smoothed(times, values, count=SMOOTHING_CYCLES):
+    """Running mean over count cycles, which takes the crossing jitter of the timestep out."""
+    if len(values) < count:
+        raise WaveformError(f"{len(values)} cycles, fewer than {count} to average")
+    kernel = np.ones(count) / count
+    return np.convolve(times, kernel, "valid"), np.convolve(values, kernel, "valid")
+
+
+def final_state(columns, stop_window=50e-9):
+    """Frequency and amplitude at the end of a reference run."""
+    t, load = columns["time"], columns["v(load)"]
+    stop = t[-1]
+    hertz = measure.frequency(t, load, stop - stop_window, stop, least_swing=1e-3)
+    _, amplitudes = measure.cycle_amplitudes(t, load, stop - stop_window, stop)
+    return hertz, float(np.mean(amplitudes))
+
+
+def cw_settling(columns, hertz, amplitude):
+    """Enable edge to the carrier within 1% of the final frequency and 1 dB of the final amplitude."""
+    t, load = columns["time"], columns["v(load)"]
+    start = measure.edge(t, columns["v(en)"])
+    times, freqs = smoothed(*measure.cycle_frequencies(t, load, start, t[-1], least_swing=1e-3))
+    frequency_time = measure.settling(times, freqs, hertz, FREQUENCY_TOLERANCE * hertz, start)
+    times, amps = smoothed(*measure.cycle_amplitudes(t, load, start, t[-1]))
+    decibels = 20 * np.log10(amps / amplitude)
+    amplitude_time = measure.settling(times, decibels, 0.0, AMPLITUDE_TOLERANCE_DB, start)
+    return frequency_time, amplitude_time
+
+
+def fm_settling(columns, hertz):
+    """Enable edge to the start of the first whole sub-carrier period, counted from the edge, whose mean carrier
+    is within 1% of final: zero where the first period already is. Returns (time, that period's mean)."""
+    t, load = columns["time"], columns["v(load)"]
+    start = measure.edge(t, columns["v(en)"])
+    turns, _ = measure.triangle_turns(t, columns["v(vctrl)"], start)
+    if len(turns) < 3:
+        raise WaveformError(f"{len(turns)} triangle turns after the edge, fewer than a whole period")
+    period = turns[2] - turns[0]
+    begin = start
+    while begin + period <= t[-1]:
+        mean = measure.frequency(t, load, begin, begin + period, least_swing=1e-3)
+        if abs(mean - hertz) <= FREQUENCY_TOLERANCE * hertz:
+            break
+        begin += period
+    else:
+        raise WaveformError("no whole sub-carrier period of the run has its mean carrier within 1% of final")
+    return begin - start, mean
+
+
+def tx_wake(folder):
+    names = ["v(en)", "v(load)"]
+    reference = waves.read(folder / "tx_wake_ref.txt", names)
+    hertz, amplitude = final_state(reference)
+    report("final_ghz", hertz / 1e9)
+    report("final_dbm", measure.dbm(amplitude))
+
+    cw = waves.read(folder / "tx_wake_cw.txt", names)
+    frequency_time, amplitude_time = cw_settling(cw, hertz, amplitude)
+    report("settle_cw_freq_ns", frequency_time * 1e9)
+    report("settle_cw_amp_ns", amplitude_time * 1e9)
+
+    fm = waves.read(folder / "tx_wake_fm.txt", names + ["v(vctrl)"])
+    fm_time, mean = fm_settling(fm, hertz)
+    report("settle_fm_ns", fm_time * 1e9)
+    report("fm_mean_ghz", mean / 1e9)
+    report("settle_ns", max(frequency_time, amplitude_time, fm_time) * 1e9)
+
+
+def pa_start(folder):
+    columns = waves.read(folder / "pa_start.txt", ["v(en)", "i(vpa)"])
+    t, current = columns["time"], np.abs(columns["i(vpa)"])
+    start = measure.edge(t, columns["v(en)"])
+    tail = t >= t[-1] - 0.1 * (t[-1] - start)
+    final = float(np.mean(current[tail]))
+    if final <= 0:
+        raise WaveformError("the PA draws no current at the end of the run")
+    after = t >= start
+    low = np.nonzero(after & (current < 0.9 * final))[0]
+    if len(low) and low[-1] == len(t) - 1:
+        raise WaveformError("the PA current is below 90% of its final value at the end of the run")
+    start_time = 0.0 if not len(low) else t[low[-1] + 1] - start
+    report("ibias_final_ua", final * 1e6)
+    report("start_ns", start_time * 1e9)
+
+
+BENCHES = {"vco_tune": vco_tune, "tx_wake": tx_wake, "pa_start": pa_start}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m lofsweep.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[0]](folder)
+    except WaveformError as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
