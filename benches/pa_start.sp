@@ -1,0 +1,26 @@
+pa_start: wake of the output stage and its reference from the zero-current state
+
+.include benches/lmatch.spice
+
+* SUPPLY AND ENABLE
+* VDD_PA ramps while EN is low. The enable inverter then holds the reference off as every node
+* rises from 0 V, and only the start-up circuit can leave the zero-current state after the edge.
+VPA vpa 0 pwl(0 0 20n {vdd_pa})
+VEN en_src 0 pwl(0 0 200n 0 201n {vdd})
+REN en_src en 1k
+
+* STAGE
+RIN in 0 300                    ; rf_buffer output, low in power-down
+XPA vpa 0 en in rfout pa
+XLM rfout load lmatch
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(en) i(vpa)
+tran 0.1n 1u uic
+wrdata pa_start.txt v(en) i(vpa)
+.endc
+
+.end

@@ -1,0 +1,33 @@
+vco_tune: vco_core carrier and supply currents over a VTUNE staircase, with the PA as its load
+.include benches/lmatch.spice
+
+.param vlo=0.40 vhi=0.93 nstep=8 tstep=40n
+.csparam tstop={nstep*tstep}
+
+* SUPPLIES
+VDDB vddb 0 {vdd}
+VDDR vddr 0 {vdd}
+VDDF vddf 0 {vdd}
+VDD_PA vdd_pa 0 {vdd_pa}
+
+* ENABLE AND TUNE THROUGH THEIR SOURCE RESISTANCES
+VEN en_src 0 pwl(0 0 2n 0 3n {vdd})
+REN en_src en 1k
+BTUNE vtune 0 v = vlo + (vhi - vlo) * min(floor(time / tstep), nstep - 1) / (nstep - 1)
+RTUNE vtune vctrl 1k
+
+* CORE AND LOAD
+Xcore vddb vddr vddf 0 en vctrl out vco_core
+Xpa vdd_pa 0 en out rfout pa
+Xlm rfout load lmatch
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(vtune) v(out) i(vddr) i(vddb) i(vddf)
+tran 10p $&tstop
+wrdata vco_tune.txt v(vtune) v(out) i(vddr) i(vddb) i(vddf)
+.endc
+
+.end

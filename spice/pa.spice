@@ -1,0 +1,45 @@
+.subckt pa VDD VSS EN IN RFOUT
+
+* ENABLE INVERTER
+XMPI enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; three small gates, no speed needed
+XMNI enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* CONSTANT-GM REFERENCE
+XMP3 vp vp VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1            ; long L for mirror accuracy
+XMP4 vn vp VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1            ; 1:1 with XMP3
+XMN1 vn vn VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1         ; same L as the CS, which copies its VGS
+XMN2 vp vn vs VSS sg13_lv_nmos w=10u l=0.13u ng=4           ; K = 4
+XRS vs VSS VSS rppd w=1u l=23u b=0                          ; 6 kohm, 11 uA a branch at tt
+XCVN vn VSS cap_cmim w=10u l=10u                            ; 150 fF, holds off RF leaking through XRB
+
+* START-UP
+XMS1 vp su vn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1          ; injects from VP into VN
+XMS2 su enb VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1          ; weak pull-up, about 1 uA
+XMS3 su vn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; outruns XMS2 once VN is up
+XMS4 su enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; holds XMS1 off in power-down
+
+* POWER-DOWN
+XMD1 vp EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1         ; mirror gates to VDD
+XMD2 gate enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; CS gate and VN through XRB
+
+* GATE BIAS AND INPUT COUPLING
+XRB vn gate VSS rhigh w=0.5u l=10u b=0                      ; 30 kohm, 7 ns with XCIN
+XCIN IN gate cap_cmim w=12u l=12u                           ; 216 fF, passes 91% of the swing
+
+* COMMON-SOURCE STAGE
+XMN drain gate VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6      ; 0.97 mA driven, -11.3 dBm at tt
+XMP drain pg VDD VDD sg13_lv_pmos w=30u l=0.13u ng=12       ; wide for a low VSG, wider adds only cap
+XRG pg drain VSS rppd w=0.5u l=9.7u b=0                     ; 5 kohm, sets the inductance
+XCOUT drain RFOUT cap_cmim w=30u l=30u                      ; 1.35 pF, 36 ohm at 3.25 GHz
+
+* WIRE LOADS
+XW1 drain VSS cparasitic c=8f
+XW2 gate VSS cparasitic c=3f
+XW3 pg VSS cparasitic c=2f
+XW4 vn VSS cparasitic c=3f
+XW5 vp VSS cparasitic c=2f
+XW6 vs VSS cparasitic c=1f
+XW7 su VSS cparasitic c=1f
+XW8 enb VSS cparasitic c=2f
+
+.ends pa

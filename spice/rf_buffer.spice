@@ -1,0 +1,16 @@
+.subckt rf_buffer VDD VSS IN OUT
+
+* THREE INVERTERS
+XP1 mid1 IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       ; light load on the ring node
+XN1 mid1 IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP2 mid2 mid1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2     ; taper of 2
+XN2 mid2 mid1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XP3 OUT mid2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; near-rail swing into the PA input at 5 GHz
+XN3 OUT mid2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* WIRE LOADS
+XW1 mid1 VSS cparasitic c=1f
+XW2 mid2 VSS cparasitic c=1f
+XW3 OUT VSS cparasitic c=3f
+
+.ends rf_buffer
