@@ -76,23 +76,29 @@ def cw_settling(columns, hertz, amplitude):
 
 
 def fm_settling(columns, hertz):
-    """Enable edge to the start of the first whole sub-carrier period, counted from the edge, whose mean carrier
-    is within 1% of final: zero where the first period already is. Returns (time, that period's mean)."""
+    """Enable edge to the first whole sub-carrier period whose mean carrier is within 1% of final.
+
+    Periods are counted from the triangle's own start, a quarter period before its first turn, so the
+    first period is the one that the enable edge starts. Returns zero where that first period is good,
+    with the mean of the period that was accepted.
+    """
     t, load = columns["time"], columns["v(load)"]
     start = measure.edge(t, columns["v(en)"])
-    turns, _ = measure.triangle_turns(t, columns["v(vctrl)"], start)
-    if len(turns) < 3:
-        raise WaveformError(f"{len(turns)} triangle turns after the edge, fewer than a whole period")
-    period = turns[2] - turns[0]
-    begin = start
+    turns, _ = measure.triangle_turns(t, columns["v(xtx.vctrl)"], start)
+    if len(turns) < 2:
+        raise WaveformError(f"{len(turns)} triangle turns after the edge, fewer than half a period")
+    period = 2 * (turns[1] - turns[0])
+    first = max(start, turns[0] - period / 4)
+    begin, mean = first, None
+    if first + period > t[-1]:
+        raise WaveformError(f"the run ends {(first + period - t[-1]) * 1e9:.0f} ns before the first whole sub-carrier period does")
     while begin + period <= t[-1]:
         mean = measure.frequency(t, load, begin, begin + period, least_swing=1e-3)
         if abs(mean - hertz) <= FREQUENCY_TOLERANCE * hertz:
-            break
+            return (0.0 if begin == first else begin - start), mean
         begin += period
-    else:
-        raise WaveformError("no whole sub-carrier period of the run has its mean carrier within 1% of final")
-    return begin - start, mean
+    raise WaveformError(f"no whole sub-carrier period of the run has its mean carrier within 1% of final "
+                        f"(the first has {mean / 1e9:.4f} GHz against {hertz / 1e9:.4f} GHz)")
 
 
 def tx_wake(folder):
@@ -107,7 +113,7 @@ def tx_wake(folder):
     report("settle_cw_freq_ns", frequency_time * 1e9)
     report("settle_cw_amp_ns", amplitude_time * 1e9)
 
-    fm = waves.read(folder / "tx_wake_fm.txt", names + ["v(vctrl)"])
+    fm = waves.read(folder / "tx_wake_fm.txt", names + ["v(xtx.vctrl)"])
     fm_time, mean = fm_settling(fm, hertz)
     report("settle_fm_ns", fm_time * 1e9)
     report("fm_mean_ghz", mean / 1e9)

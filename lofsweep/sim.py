@@ -57,8 +57,9 @@ def body(path):
     return text.replace("$ROOT", str(ROOT))
 
 
-def run(setting, name, bench, params=None, timeout=3600):
-    """Run a bench body with parameter overrides; returns the log text. The deck and log stay in the folder."""
+def run(setting, name, bench, params=None, extra=(), timeout=3600):
+    """Run a bench body with more netlist lines and parameter overrides; returns the log text.
+    The deck and log stay in the folder."""
     folder = setting.folder
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.header.spice").write_text(setting.header)
@@ -66,7 +67,7 @@ def run(setting, name, bench, params=None, timeout=3600):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {setting.corner}, {setting.temp:g} C\n"
                     f'.include "{name}.header.spice"\n.include "{setting.netlist}"\n'
-                    f"{body(bench)}\n{overrides}\n.end\n")
+                    f"{body(bench)}\n" + "".join(f"{line}\n" for line in extra) + f"{overrides}\n.end\n")
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)

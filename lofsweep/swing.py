@@ -1,74 +1,97 @@
-"""Tune-node swing of the sub-carrier at each trim code and rate, from transistor runs of the subcarrier."""
+"""Tune-node swing of the sub-carrier at each trim code and rate, from transistor runs of the subcarrier.
 
-import math
+Ten runs a temperature: the eight codes with DATA near the 2 MHz level of each, then codes 0 and 7 near
+0.5 MHz. Two laws, both first order in the physics of the relaxation
+oscillator, carry the measured points to exactly 0.5 and 2 MHz:
+
+- rate x swing = gain x (DATA - offset), the V-to-I of the DATA pin into C_int;
+- swing = window x (1 + delay x rate), the overshoot of a comparator with a fixed delay.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
 
 from . import measure, sim, trim, waves
 
 RATES = (0.5e6, 2e6)
-RATE_TOLERANCE = 0.03
-TRIES = 5
 BODY = "benches/subcarrier_tri.sp"
-START = 20e-9   # after the bench's enable edge
+START = 30e-9     # enable at 10 ns, DATA settled by 22 ns
+SETTLE_PERIODS = 0.6
+MEASURE_PERIODS = 2.0
+TRIM_STEP = 1.19
 
 
 class SwingError(RuntimeError):
-    """A sub-carrier that cannot be brought to a wanted rate."""
+    """A sub-carrier run that cannot be read as a triangle at the planned rates."""
 
 
-def point(setting, tune, code, data, rate_guess):
-    """(rate, peak-to-peak at VCTRL, mean of VCTRL less VTUNE) at one DATA level."""
-    stop = START + 3.2 / rate_guess
-    two, one, zero = trim.bits(code)
-    name = f"swing_{setting.temp:g}C_code{code}"
-    sim.run(setting, name, BODY, {"vtune_v": f"{tune:.5f}", "data_v": f"{data:.5f}", "trim2": two, "trim1": one,
-                                  "trim0": zero, "tstop": f"{stop:.4e}"})
-    columns = waves.read(setting.folder / "subcarrier_tri.txt", ["v(vctrl)"], until=stop)
-    (setting.folder / "subcarrier_tri.txt").rename(setting.folder / f"{name}_{data:.4f}.txt")
-    rate, swing, mean = measure.triangle(columns["time"], columns["v(vctrl)"], START)
-    return rate, swing, mean - tune
+@dataclass
+class Segment:
+    code: int
+    data: float
+    rate: float = 0.0
+    swing: float = 0.0
+    offset: float = 0.0
 
 
-class Search:
-    """DATA levels for each rate, found by secant steps on log(rate), learning the law from code to code."""
+@dataclass
+class Table:
+    """Swing and DATA level at each code and rate, with the laws and the points behind them."""
 
-    def __init__(self, setting, tune, data_range, guesses):
-        self.setting, self.tune, self.low, self.high = setting, tune, *data_range
-        self.guesses = dict(guesses)     # rate: DATA level to try first
-        self.points = []
-
-    def at_rate(self, code, rate):
-        tried = []
-        data = self.guesses[rate]
-        for _ in range(TRIES):
-            found = point(self.setting, self.tune, code, data, rate)
-            tried.append((data, found[0]))
-            self.points.append((code, data, *found))
-            if abs(found[0] / rate - 1) <= RATE_TOLERANCE:
-                self.guesses[rate] = data
-                return data, found
-            data = self._next(tried, rate)
-        raise SwingError(f"code {code}: no DATA level within {self.low:.2f} to {self.high:.2f} V gives "
-                         f"{rate / 1e6:g} MHz after {TRIES} runs (tried {tried})")
-
-    def _next(self, tried, rate):
-        if len(tried) == 1:
-            data, found = tried[0]
-            step = 0.1 * math.copysign(1, math.log(rate / found))
-            return min(self.high, max(self.low, data + step))
-        (d0, r0), (d1, r1) = tried[-2:]
-        if r1 == r0:
-            raise SwingError(f"the rate does not move with DATA between {d0:.3f} and {d1:.3f} V")
-        slope = (math.log(r1) - math.log(r0)) / (d1 - d0)
-        return min(self.high, max(self.low, d1 + (math.log(rate) - math.log(r1)) / slope))
+    swings: dict
+    levels: dict
+    gain: float
+    data_offset: float
+    delay: float
+    points: list = field(default_factory=list)
 
 
-def table(setting, tune, data_range, guesses):
-    """{code: {rate: swing}} and the runs behind it, at the setting's temperature."""
-    search = Search(setting, tune, data_range, guesses)
+def run(setting, tune, segments, expected, name):
+    """One run a segment, from power-up with its code and DATA level held, each long enough for its expected rate."""
+    for segment, rate in zip(segments, expected):
+        stop = START + (SETTLE_PERIODS + MEASURE_PERIODS) / rate
+        two, one, zero = trim.bits(segment.code)
+        label = f"{name}_code{segment.code}"
+        sim.run(setting, label, BODY, {"vtune_v": f"{tune:.5f}", "data_v": f"{segment.data:.5f}", "trim2": two,
+                                       "trim1": one, "trim0": zero, "tstop": f"{stop:.4e}"})
+        path = setting.folder / "subcarrier_tri.txt"
+        columns = waves.read(path, ["v(vctrl)"], until=stop)
+        path.rename(setting.folder / f"{label}.txt")
+        try:
+            segment.rate, segment.swing, mean = measure.triangle(columns["time"], columns["v(vctrl)"],
+                                                                 START + SETTLE_PERIODS / rate)
+        except waves.WaveformError as error:
+            raise SwingError(f"{label}, DATA {segment.data:.3f} V: {error}") from None
+        segment.offset = mean - tune
+    return segments
+
+
+def table(setting, tune, data_2mhz, data_offset):
+    """Swing and DATA level at every code and rate. data_2mhz and data_offset are the datasheet's first guesses."""
+    label = f"{setting.temp:g}C"
+    plan = [Segment(code, data_offset + (data_2mhz - data_offset) * TRIM_STEP ** (code - 3)) for code in trim.CODES]
+    fast = run(setting, tune, plan, [2e6] * len(plan), f"swing_fast_{label}")
+
+    products = np.array([segment.rate * segment.swing for segment in fast])
+    gain, intercept = np.polyfit([segment.data for segment in fast], products, 1)
+    if gain <= 0:
+        raise SwingError(f"the sub-carrier rate does not rise with DATA at {label}")
+    offset = -intercept / gain
+
+    edges = [fast[0], fast[-1]]
+    slow_plan = [Segment(segment.code, offset + 0.5e6 * segment.swing / gain) for segment in edges]
+    slow = run(setting, tune, slow_plan, [0.5e6] * len(slow_plan), f"swing_slow_{label}")
+
+    delays = []
+    for quick, late in zip(edges, slow):
+        denominator = late.swing * quick.rate - quick.swing * late.rate
+        delays.append((quick.swing - late.swing) / denominator if denominator else 0.0)
+    delay = float(np.mean(delays))
+
     swings, levels = {}, {}
-    for code in trim.CODES:
-        swings[code], levels[code] = {}, {}
-        for rate in RATES:
-            data, (_, swing, _) = search.at_rate(code, rate)
-            swings[code][rate], levels[code][rate] = swing, data
-    return swings, levels, search.points
+    for segment in fast:
+        window = segment.swing / (1 + delay * segment.rate)
+        swings[segment.code] = {rate: window * (1 + delay * rate) for rate in RATES}
+        levels[segment.code] = {rate: offset + rate * swings[segment.code][rate] / gain for rate in RATES}
+    return Table(swings, levels, gain, offset, delay, fast + slow)

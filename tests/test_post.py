@@ -75,7 +75,7 @@ def wake_case(folder, fm_offset=0.0):
     shape = np.where(phase < 0.25, phase, np.where(phase < 0.75, 0.5 - phase, phase - 1.0)) * 4
     vctrl = 0.65 + 0.075 * shape
     hertz = 3.25e9 * (1 + fm_offset) + 300e6 * shape
-    write_waves(folder / "tx_wake_fm.txt", {"time": t, "v(en)": en, "v(load)": carrier(t, hertz, 0.1), "v(vctrl)": vctrl})
+    write_waves(folder / "tx_wake_fm.txt", {"time": t, "v(en)": en, "v(load)": carrier(t, hertz, 0.1), "v(xtx.vctrl)": vctrl})
 
 
 def test_wake_times(tmp_path, capsys):

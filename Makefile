@@ -1,0 +1,37 @@
+VENV := .venv
+BIN := $(abspath $(VENV))/bin
+CONFIG := signoff/lofsweep.toml
+SIGNOFF := PATH=$(BIN):$$PATH signoff
+
+.PHONY: venv test signoff check sim-tt figures clean
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# UNIT TESTS OF THE MEASUREMENT PACKAGE
+test: venv
+	$(BIN)/python -m pytest -q
+
+# SIGN-OFF, EVERY BENCH AT EVERY CORNER
+signoff: venv
+	$(SIGNOFF) run $(CONFIG)
+
+check: test signoff
+	@echo "=== signoff/pending"
+	@cat signoff/pending
+
+# THE WHOLE TRANSMITTER AT TYPICAL
+sim-tt: venv
+	$(SIGNOFF) sim $(CONFIG) tx_main --corner tt --out build/sim-tt
+
+# DATASHEET FIGURES
+figures: venv
+	$(BIN)/python -m lofsweep.bias_figure
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+"""Main bench: the whole transmitter on the 3.25 GHz channel, from power-down, with the triangle sweeping."""
+
+import sys
+
+import numpy as np
+
+from . import deviation, measure, post, sim, swing, trim, waves
+
+BODY = "benches/tx_main.sp"
+NAMES = ["v(en)", "v(load)", "v(xtx.vctrl)", "i(vosc)", "i(vpa)"]
+SEARCH_STOP = 150e-9
+SEARCH_WINDOW = 30e-9
+SEARCH_TOLERANCE = 0.003
+SEARCH_TRIES = 5
+POUT_WINDOW = (500e-9, 530e-9)
+DATA_STEP = 530e-9
+MAIN_STOP = 1300e-9
+SMOOTHING_CYCLES = 8
+
+
+def run(setting, name, params, stop):
+    text = sim.run(setting, name, BODY, params | {"tstop": f"{stop:.4e}"})
+    path = setting.folder / "tx_main.txt"
+    columns = waves.read(path, NAMES, until=stop)
+    path.rename(setting.folder / f"{name}.txt")
+    return columns, text
+
+
+def carrier(setting, tune, code):
+    """Carrier frequency over the last 30 ns of a 150 ns run from power-down, DATA at 0 V."""
+    two, one, zero = trim.bits(code)
+    columns, _ = run(setting, f"search_{setting.temp:g}C_{tune:.4f}",
+                     {"vtune_v": f"{tune:.5f}", "data_v": 0, "trim2": two, "trim1": one, "trim0": zero}, SEARCH_STOP)
+    return measure.frequency(columns["time"], columns["v(load)"], SEARCH_STOP - SEARCH_WINDOW, SEARCH_STOP, least_swing=1e-3)
+
+
+def search(setting, code, first):
+    """VTUNE for a 3.25 GHz carrier of the whole transmitter, by secant steps from the core's own tune curve."""
+    points = {first: carrier(setting, first, code)}
+    if abs(points[first] / trim.CARRIER_HZ - 1) <= SEARCH_TOLERANCE:
+        return first, points[first]
+    tune = first + 0.02 * (1 if points[first] < trim.CARRIER_HZ else -1)
+    for _ in range(SEARCH_TRIES):
+        points[tune] = carrier(setting, tune, code)
+        (v0, f0), (v1, f1) = sorted(points.items(), key=lambda item: abs(item[1] - trim.CARRIER_HZ))[:2]
+        if abs(f0 / trim.CARRIER_HZ - 1) <= SEARCH_TOLERANCE:
+            return v0, f0
+        if f1 == f0:
+            raise trim.TrimError(f"the carrier does not move between VTUNE {v0:.3f} and {v1:.3f} V")
+        tune = float(np.clip(v0 + (trim.CARRIER_HZ - f0) * (v1 - v0) / (f1 - f0), 0.2, setting.vdd - 0.05))
+    raise trim.TrimError(f"no VTUNE within {SEARCH_TRIES} steps gives 3.25 GHz within 0.3%: {points}")
+
+
+def main():
+    setting = sim.Setting.from_environment()
+    report = post.report
+    found = deviation.cases(setting, deviation.tune_curve)
+    code, deviations = trim.choose([(curve, table.swings) for _, curve, _, table in found])
+    _, curve, core_tune, table = found[0]
+    tune, hertz = search(setting, code, core_tune)
+    data = table.levels[code][2e6]
+    report("code", code)
+    report("vtune_core_v", core_tune)
+    report("vtune_v", tune)
+    report("search_ghz", hertz / 1e9)
+    report("kvco_ghz_per_v", curve.gain(core_tune) / 1e9)
+    report("data2_v", data)
+    report("dev2_model_mhz", deviations[0][2e6] / 1e6)
+
+    two, one, zero = trim.bits(code)
+    columns, text = run(setting, "main", {"vtune_v": f"{tune:.5f}", "data_v": f"{data:.5f}",
+                                          "tdata": f"{DATA_STEP:.4e}", "trim2": two, "trim1": one, "trim0": zero}, MAIN_STOP)
+    t, load = columns["time"], columns["v(load)"]
+    _, amplitude = measure.tone(t, load, *POUT_WINDOW)
+    report("pout_dbm", measure.dbm(amplitude))
+
+    turns, _ = measure.triangle_turns(t, columns["v(xtx.vctrl)"], DATA_STEP)
+    if len(turns) < 3:
+        raise waves.WaveformError(f"{len(turns)} triangle turns after the DATA step, fewer than a whole period")
+    first, last = turns[0], turns[2]
+    report("period_start_ns", first * 1e9)
+    report("rate_mhz", 1e-6 / (last - first))
+    times, freqs = post.smoothed(*measure.cycle_frequencies(t, load, first, last, least_swing=1e-3), SMOOTHING_CYCLES)
+    report("fsweep_min_ghz", freqs.min() / 1e9)
+    report("fsweep_max_ghz", freqs.max() / 1e9)
+    report("span_mhz", (freqs.max() - freqs.min()) / 1e6)
+    _, amps = post.smoothed(*measure.cycle_amplitudes(t, load, first, last), SMOOTHING_CYCLES)
+    report("pmin_dbm", measure.dbm(amps.min()))
+    osc = measure.average(t, np.abs(columns["i(vosc)"]), first, last) * setting.vdd
+    pa = measure.average(t, np.abs(columns["i(vpa)"]), first, last) * setting.vdd_pa
+    report("posc_mw", osc * 1e3)
+    report("ppa_mw", pa * 1e3)
+    report("ptot_mw", (osc + pa) * 1e3)
+    report("cpu_s_per_ns", sim.cpu_seconds(text) / (MAIN_STOP * 1e9))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, waves.WaveformError, trim.TrimError, swing.SwingError) as error:
+        print(f"error: tx_main: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,334 @@
+* HELPERS
+.subckt sc_inv A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   ; minimum logic
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   ; 2x for equal edges
+XW1 Y VSS cparasitic c=1f
+.ends sc_inv
+
+.subckt sc_invx A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; drives a switch bank
+XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2     ; 2x for equal edges
+XW1 Y VSS cparasitic c=3f
+.ends sc_invx
+
+.subckt sc_nor2 A B Y VDD VSS
+XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum logic
+XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum logic
+XMPA M A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  ; 4x for the series stack
+XMPB Y B M VDD sg13_lv_pmos w=1.2u l=0.13u ng=1    ; 4x for the series stack
+XW1 Y VSS cparasitic c=1f
+XW2 M VSS cparasitic c=0.5f
+.ends sc_nor2
+
+* Transmission gate, on when GN is high and GP is low
+.subckt sc_tg A B GN GP VDD VSS
+XMN A GN B VSS sg13_lv_nmos w=0.3u l=0.13u ng=1    ; small, low charge injection
+XMP A GP B VDD sg13_lv_pmos w=0.3u l=0.13u ng=1    ; small, low charge injection
+.ends sc_tg
+
+* Wide transmission gate for the comparator plates. At ss_cold a minimum gate
+* is nearly off at mid-rail, and the INT plate then lags the ramp by 20 mV.
+.subckt sc_tgw A B GN GP VDD VSS
+XMN A GN B VSS sg13_lv_nmos w=1.5u l=0.13u ng=1    ; conducts at mid-rail, 1.08 V
+XMP A GP B VDD sg13_lv_pmos w=1.5u l=0.13u ng=1    ; conducts at mid-rail, 1.08 V
+.ends sc_tgw
+
+* ENABLE SEQUENCING
+* ENB and EN2 follow the pin. ENK kicks the comparator inputs once their reset
+* switches are open. PK and RUNP open the park switches about 25 ns after EN
+* rises, when the kick has settled, and RST frees the state about 65 ns after
+* EN, when the reference and the string have settled. All return at once when
+* EN falls.
+.subckt sc_seq VDD VSS EN ENB EN2 ENK PK RUNP RST
+XI1 EN ENB VDD VSS sc_invx
+XI2 ENB EN2 VDD VSS sc_invx
+XI3 EN2 K1 VDD VSS sc_inv
+XI4 K1 ENK VDD VSS sc_invx
+XI5 ENK K2 VDD VSS sc_inv
+XMKP K3 K2 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1   ; starved, 25 ns park release
+XMKN K3 K2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast return when EN falls
+XCK3 K3 VSS cap_cmim w=5.2u l=5.2u                  ; 40 fF
+XI7 K3 PK VDD VSS sc_invx
+XI8 PK RUNP VDD VSS sc_invx
+
+XMDN DL EN2 VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 ; starved, 65 ns state release
+XMDP DL EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; fast return when EN falls
+XCDL DL VSS cap_cmim w=11u l=11u                    ; 180 fF, a MOS cap here leaks in park
+XI9 DL D2 VDD VSS sc_inv
+XI10 D2 RST VDD VSS sc_inv
+XW1 DL VSS cparasitic c=1f
+XW2 ENB VSS cparasitic c=5f
+XW3 EN2 VSS cparasitic c=5f
+XW4 K3 VSS cparasitic c=1f
+XW5 ENK VSS cparasitic c=3f
+XW6 PK VSS cparasitic c=5f
+XW7 RUNP VSS cparasitic c=5f
+.ends sc_seq
+
+* PTAT REFERENCE
+* Weak-inversion beta multiplier, I = n VT ln(8) / R1, about 1 uA at tt.
+* TRIM0 shorts R1B and raises the current 1.19 times.
+.subckt sc_ref VDD VSS EN2 ENB TRIM0 VP VN
+XMP1 VN VP VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=5  ; 5 units of the string mirror
+XMP2 VP VP VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=5  ; 5 units of the string mirror
+XMN1 VN VN S1 VSS sg13_lv_nmos w=2u l=0.25u ng=1    ; unit, weak inversion at 1 uA
+XMN2 VP VN SR VSS sg13_lv_nmos w=16u l=0.25u ng=8   ; K = 8 units
+XR1A SR SM VSS rppd w=0.5u l=124.8u b=0             ; R1 with R1B, 77 kohm
+XR1B SM S2 VSS rppd w=0.5u l=25.2u b=0              ; trim0 step
+XMT0 SM TRIM0 S2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; low Ron against R1
+XMF1 S1 EN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; footers, equal on both sides
+XMF2 S2 EN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; footers, equal on both sides
+
+* park pulls
+XMPU VP EN2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pull only
+XMND VN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pull only
+
+* start-up
+XMS1 VP SX VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1   ; weak, avoids a current overshoot
+XMSP SX ENB VDD VDD sg13_lv_pmos w=0.15u l=30u ng=1 ; 0.1 uA pull-up, keeps a DC start
+XMSN SX VN VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1   ; overrides the pull-up once VN is up
+XMSR SX ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; pull only
+XCS SX EN2 cap_cmim w=2.58u l=2.58u                 ; 10 fF, kicks SX up on enable
+XW1 VP VSS cparasitic c=5f
+XW2 VN VSS cparasitic c=3f
+XW3 SR VSS cparasitic c=2f
+XW4 SX VSS cparasitic c=1f
+.ends sc_ref
+
+* THRESHOLD STRING
+* Centre on VTUNE, PMOS source into VHI, NMOS sink out of VLO, both from
+* 5-unit copies of the reference. TRIM1 adds 2 units to each end (1.41x),
+* TRIM2 opens the shorts across RUB and RDB (1.98x). The string stays off
+* until the park switches open, so its start-up current never reaches the
+* VTUNE pin while TRI and VCTRL are being tied to it.
+.subckt sc_string VDD VSS VP PK RUNP VTUNE VHI VLO TRIM1 TRIM1B TRIM2 TRIM2B
+XPT VHI VP PS VDD sg13_lv_pmos w=1.5u l=0.5u ng=5   ; top source, 5 units
+XPTX VHI PX PS VDD sg13_lv_pmos w=0.64u l=0.5u ng=2 ; trim1, 2 units and the CLM loss
+XPS PS PK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    ; Ron well under the source's
+XPC ND VP VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=5   ; feeds the sink diode
+XND ND ND VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5     ; 5 units, long L for output resistance
+XNB VLO ND NS VSS sg13_lv_nmos w=2.5u l=2u ng=5     ; bottom sink, 5 units
+XNBX VLO NX NS VSS sg13_lv_nmos w=1.07u l=2u ng=2   ; trim1, 2 units and the CLM loss
+XNS NS RUNP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; Ron well under the sink's
+
+* trim1 gate switches
+XTP PX VP TRIM1 TRIM1B VDD VSS sc_tg
+XPXU PX TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; pull only
+XTN NX ND TRIM1 TRIM1B VDD VSS sc_tg
+XNXD NX TRIM1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; pull only
+
+* string, trim2 segments next to the centre so both shorts sit at VTUNE
+XRUA VHI HB VSS rppd w=0.5u l=97.6u b=0              ; 50 kohm, code 0 window 0.12 V
+XRUB HB VTUNE VSS rppd w=0.5u l=107u b=0             ; 55 kohm, trim2 step
+XRDB VTUNE LB VSS rppd w=0.5u l=107u b=0             ; 55 kohm, trim2 step
+XRDA LB VLO VSS rppd w=0.5u l=97.6u b=0              ; 50 kohm, code 0 window 0.12 V
+XSUN HB TRIM2B VTUNE VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; Ron well under RUB
+XSUP HB TRIM2 VTUNE VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; Ron well under RUB
+XSDN LB TRIM2B VTUNE VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; Ron well under RDB
+XSDP LB TRIM2 VTUNE VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; Ron well under RDB
+XW1 VHI VSS cparasitic c=3f
+XW2 VLO VSS cparasitic c=3f
+XW3 ND VSS cparasitic c=2f
+XW4 HB VSS cparasitic c=2f
+XW5 LB VSS cparasitic c=2f
+.ends sc_string
+
+* CHARGE PUMP
+* DATA sets the current through RD. The up and down copies are cascoded,
+* because a plain sg13_lv mirror changes by 30% over the INT range even at
+* L = 3u. Both are steered to INT or to the opposite rail and never turn off.
+.subckt sc_pump VDD VSS EN2 ENB VP VN DATA QQ QB INT
+XMD DN DATA SD VSS sg13_lv_nmos w=2u l=1u ng=1      ; DATA gate input
+XRD SD SF VSS rppd w=0.5u l=972u b=0                ; 500 kohm, sets the rate
+XMDF SF EN2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; footer, Ron well under RD
+
+* PMOS mirror, diode taken above its cascode
+XPD PDS DN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1    ; half size, the input branch runs at I/2
+XPDC DN VCP PDS VDD sg13_lv_pmos w=2u l=0.5u ng=1   ; cascode, same size
+XPDK DN DN VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1    ; clamp while the cascode bias starts
+XPU PUS DN VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2    ; up source, small gate load for fast DATA steps
+XPUC PU VCP PUS VDD sg13_lv_pmos w=4u l=0.5u ng=2   ; cascode, same size
+XPC PCS DN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1    ; copy into the NMOS mirror, I/2
+XPCC NC VCP PCS VDD sg13_lv_pmos w=2u l=0.5u ng=1   ; cascode, same size
+
+* NMOS mirror
+XNC NCS NC VSS VSS sg13_lv_nmos w=1u l=1u ng=1      ; I/2 diode
+XNCC NC VCN NCS VSS sg13_lv_nmos w=1u l=0.5u ng=1   ; cascode
+XND NDS NC VSS VSS sg13_lv_nmos w=2u l=1u ng=2      ; down sink, 2 fingers of XNC
+XNDC PD VCN NDS VSS sg13_lv_nmos w=2u l=0.5u ng=2   ; cascode, same fingers
+
+* cascode bias, one diode plus 0.16 V from the reference current
+XBP1 VCN VP VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=2 ; 0.4 uA
+XRBN VCN BN VSS rhigh w=0.5u l=133u b=0             ; 400 kohm
+XBN1 BN BN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1    ; same density as the NMOS cascodes
+XBN2 VCP VN VSS VSS sg13_lv_nmos w=0.8u l=0.25u ng=1 ; 0.4 uA
+XRBP BP VCP VSS rhigh w=0.5u l=133u b=0             ; 400 kohm
+XBP2 BP BP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2    ; same density as the PMOS cascodes
+
+* steering
+XSU1 INT QQ PU VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; small, little charge sharing
+XSU2 VSS QB PU VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; small, little charge sharing
+XSD1 INT QQ PD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; small, little charge sharing
+XSD2 VDD QB PD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; small, little charge sharing
+
+* park pulls
+XMPU DN EN2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pull only
+XMND NC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pull only
+XW1 DN VSS cparasitic c=3f
+XW2 NC VSS cparasitic c=2f
+XW3 PU VSS cparasitic c=1f
+XW4 PD VSS cparasitic c=1f
+XW5 SD VSS cparasitic c=2f
+XW6 VCN VSS cparasitic c=2f
+XW7 VCP VSS cparasitic c=2f
+XW8 BN VSS cparasitic c=1f
+XW9 BP VSS cparasitic c=1f
+.ends sc_pump
+
+* COMPARATOR
+* Each input gate sums four 25 fF plates. Charging (QQ low) it fires when
+* INT > VTUNE + (VHI - VLO)/2, discharging when INT < VTUNE - (VHI - VLO)/2.
+* Both sides swap with the state, so the comparator offset and any mismatch
+* between the string currents cancel in the running mean, and INT always
+* joins a plate that already sits near its own voltage.
+.subckt sc_comp VDD VSS EN2 ENB ENK RST QQ QB VN INT VHI VLO VTUNE P
+* A side
+XTA0U PA0 INT QB QQ VDD VSS sc_tgw
+XTA0D PA0 VLO QQ QB VDD VSS sc_tgw
+XTA3U PA3 VHI QB QQ VDD VSS sc_tgw
+XTA3D PA3 VTUNE QQ QB VDD VSS sc_tgw
+XTA4U PA4 VLO QB QQ VDD VSS sc_tgw
+XTA4D PA4 VTUNE QQ QB VDD VSS sc_tgw
+XCA1 PA0 GA cap_cmim w=4.08u l=4.08u                ; unit plate, 25 fF
+XCA2 PA0 GA cap_cmim w=4.08u l=4.08u                ; unit plate
+XCA3 PA3 GA cap_cmim w=4.08u l=4.08u                ; unit plate
+XCA4 PA4 GA cap_cmim w=4.08u l=4.08u                ; unit plate
+
+* B side
+XTB0U PB0 VHI QB QQ VDD VSS sc_tgw
+XTB0D PB0 INT QQ QB VDD VSS sc_tgw
+XTB3U PB3 VTUNE QB QQ VDD VSS sc_tgw
+XTB3D PB3 VHI QQ QB VDD VSS sc_tgw
+XTB4U PB4 VTUNE QB QQ VDD VSS sc_tgw
+XTB4D PB4 VLO QQ QB VDD VSS sc_tgw
+XCB1 PB0 GB cap_cmim w=4.08u l=4.08u                ; unit plate
+XCB2 PB0 GB cap_cmim w=4.08u l=4.08u                ; unit plate
+XCB3 PB3 GB cap_cmim w=4.08u l=4.08u                ; unit plate
+XCB4 PB4 GB cap_cmim w=4.08u l=4.08u                ; unit plate
+
+* input bias: reset to VSS in park, kicked to about VDD/4 on enable
+XCKA GA ENK cap_cmim w=4.58u l=4.58u                ; 31 fF, sets the kick
+XCKB GB ENK cap_cmim w=4.58u l=4.58u                ; 31 fF, sets the kick
+XRA GA ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; long L, low leakage while floating
+XRB GB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; long L, low leakage while floating
+
+* own bias rail, so decisions do not kick the reference core
+XBC1 VPC VN VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1  ; about 1 uA, VPC close to VP
+XBC2 VPC VPC VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=5 ; same as the core diode
+XBCU VPC EN2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; park pull, the tails would leak
+
+* preamplifier, two diode-loaded stages
+XMT1 C1 VPC VDD VDD sg13_lv_pmos w=5u l=0.25u ng=2  ; 3.5 uA tail
+XA1 D1N GA C1 VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; offset cancelled, so small and fast
+XB1 D1P GB C1 VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; offset cancelled, so small and fast
+XLA1 D1N D1N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; diode load, low node capacitance
+XLB1 D1P D1P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; diode load, low node capacitance
+XXA1 D1N D1P VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; cross-coupled at 0.6, gain 2.5
+XXB1 D1P D1N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; cross-coupled at 0.6, gain 2.5
+XMT2 C2 VPC VDD VDD sg13_lv_pmos w=5u l=0.25u ng=2  ; 3.5 uA tail
+XA2 D2N D1P C2 VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; as stage 1
+XB2 D2P D1N C2 VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; as stage 1
+XLA2 D2N D2N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as stage 1
+XLB2 D2P D2P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as stage 1
+XXA2 D2N D2P VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as stage 1
+XXB2 D2P D2N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as stage 1
+
+* single-ended stage and output
+XMT3 C3 VPC VDD VDD sg13_lv_pmos w=4u l=0.25u ng=2  ; 2.5 uA tail
+XA3 D3 D2P C3 VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; as stage 1
+XB3 O3 D2N C3 VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; as stage 1
+XLA3 D3 D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; mirror load
+XLB3 O3 D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; mirror load
+XM4 O4 O3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; same density as XLB3, trips at balance
+XM4L O4 VPC VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1  ; half of XMT3, balances XM4
+XI4 O4 S VDD VSS sc_inv
+XI5 S SB VDD VSS sc_inv
+XNO SB RST P VDD VSS sc_nor2
+
+XW1 GA VSS cparasitic c=1f
+XW2 GB VSS cparasitic c=1f
+XW3 PA0 VSS cparasitic c=1f
+XW4 PB0 VSS cparasitic c=1f
+XW5 D1N VSS cparasitic c=1f
+XW6 D1P VSS cparasitic c=1f
+XW7 D2N VSS cparasitic c=1f
+XW8 D2P VSS cparasitic c=1f
+XW9 O3 VSS cparasitic c=1f
+XW10 O4 VSS cparasitic c=1f
+XW11 VPC VSS cparasitic c=2f
+.ends sc_comp
+
+* STATE
+* Toggles on every rising P. RST holds QQ low (charging).
+.subckt sc_tff VDD VSS P RST QQ QB
+XICK P PB VDD VSS sc_inv
+XT1 C A PB P VDD VSS sc_tg
+XIM A BM VDD VSS sc_inv
+XIMF BM AF VDD VSS sc_inv
+XT2 AF A P PB VDD VSS sc_tg
+XT3 BM C P PB VDD VSS sc_tg
+XNS C RST Q VDD VSS sc_nor2
+XISF Q CF VDD VSS sc_inv
+XT4 CF C PB P VDD VSS sc_tg
+XIB1 Q QB VDD VSS sc_invx
+XIB2 QB QQ VDD VSS sc_invx
+XW1 A VSS cparasitic c=1f
+XW2 C VSS cparasitic c=1f
+XW3 BM VSS cparasitic c=0.5f
+XW4 AF VSS cparasitic c=0.5f
+XW5 Q VSS cparasitic c=1f
+XW6 CF VSS cparasitic c=0.5f
+.ends sc_tff
+
+* TOP
+.subckt subcarrier VDD VSS EN DATA TRIM2 TRIM1 TRIM0 VTUNE VCTRL
+XSEQ VDD VSS EN ENB EN2 ENK PK RUNP RST sc_seq
+XIT1 TRIM1 TRIM1B VDD VSS sc_inv
+XIT2 TRIM2 TRIM2B VDD VSS sc_inv
+
+XREF VDD VSS EN2 ENB TRIM0 VP VN sc_ref
+XSTR VDD VSS VP PK RUNP VTUNE VHI VLO TRIM1 TRIM1B TRIM2 TRIM2B sc_string
+XPMP VDD VSS EN2 ENB VP VN DATA QQ QB INT sc_pump
+XCMP VDD VSS EN2 ENB ENK RST QQ QB VN INT VHI VLO VTUNE P sc_comp
+XTFF VDD VSS P RST QQ QB sc_tff
+
+* The pump drives C_int through RZ, and the comparator watches the pump side.
+* The step of I times RZ at every turn cancels the comparator's 5 to 7 ns
+* delay at every rate, while Cc takes the clean triangle from C_int.
+XCI TRI VSS cap_cmim w=25.8u l=25.8u                ; C_int, 1 pF
+XRZ INT TRI VSS rppd w=0.5u l=9u b=0                ; 4.7 kohm, RZ times C_int near the delay
+XCC VCTRL TRI cap_cmim w=57.7u l=57.7u              ; Cc, 5 pF, top plate on VCTRL
+XRB VCTRL VTUNE VSS rhigh w=0.5u l=761u b=0         ; Rb, 2.25 Mohm, 14 kHz with Cc
+
+* park switches
+XPIN TRI PK VTUNE VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; empties Cc within the 200 ns off-time
+XPIP TRI RUNP VTUNE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; empties Cc within the 200 ns off-time
+XPVN VCTRL PK VTUNE VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; as XPIN
+XPVP VCTRL RUNP VTUNE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; as XPIP
+XPXN INT PK VTUNE VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; keeps the kick charge out of TRI
+XPXP INT RUNP VTUNE VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; keeps the kick charge out of TRI
+XPHN VHI PK VTUNE VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; holds the plates while the kick settles
+XPHP VHI RUNP VTUNE VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the plates while the kick settles
+XPLN VLO PK VTUNE VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; holds the plates while the kick settles
+XPLP VLO RUNP VTUNE VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the plates while the kick settles
+
+XW1 INT VSS cparasitic c=3f
+XW2 TRI VSS cparasitic c=5f
+XW3 VCTRL VSS cparasitic c=3f
+XW4 VTUNE VSS cparasitic c=5f
+XW5 DATA VSS cparasitic c=5f
+XW6 EN VSS cparasitic c=3f
+XW7 QQ VSS cparasitic c=5f
+XW8 QB VSS cparasitic c=5f
+XW9 P VSS cparasitic c=2f
+.ends subcarrier
