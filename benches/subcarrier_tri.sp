@@ -1,6 +1,7 @@
 * Sub-carrier triangle on the real VCTRL load, for the deviation and tx_main commands
 .param vtune_v=0.65 data_v=0.6 trim2=1 trim1=0 trim0=0 tstop=8u
 
+* SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
 Ven enx 0 pwl(0 0 10n 0 11n {vdd})
 Ren enx en 1k
@@ -15,15 +16,16 @@ Rtrim1 trim1x trim1 1k
 Vtrim0 trim0x 0 pwl(0 0 1n {trim0*vdd})
 Rtrim0 trim0x trim0 1k
 
+* BLOCK AND LOAD
 Xsc vdd 0 en data trim2 trim1 trim0 vtune vctrl subcarrier
-
-* VCO held in power-down by its own EN
 Venvco envcox 0 0
 Renvco envcox envco 1k
 Xvco vdd vdd vdd 0 envco vctrl out vco_core
 
+* RUN
+* The step is held to 0.3 ns. With 1 ns steps a comparator decision now and
+* then stops ngspice with "timestep too small" under method=gear reltol=1e-4.
 .csparam tstop_run={tstop}
-
 .control
 set wr_singlescale
 set wr_vecnames

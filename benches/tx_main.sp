@@ -33,5 +33,5 @@ option numdgt=10
 save v(en) v(load) v(xtx.vctrl) i(vosc) i(vpa)
 tran 10p $&tstop
 wrdata tx_main.txt v(en) v(load) v(xtx.vctrl) i(vosc) i(vpa)
-rusage totiter
+rusage
 .endc

@@ -27,6 +27,34 @@ Output stage
 - **ngspice's max() clashes with the start-up file.** signoff's start-up file defines a two-argument
   ``max``, so a ``.control`` block must use ``vecmax()``.
 
+Sub-carrier
+-----------
+
+- **The first decision after enable was false.** An unbiased comparator output floated to its firing
+  level. The output is now gated low by RST, which is held until the biases settle.
+- **The PTAT reference started slowly and overshot.** Its long mirror devices had a large gate area.
+  The swapped-input comparator removes the need for that matching, so the devices are smaller, and a
+  10 fF kick on enable and a weaker start device were added.
+- **TRI started 30 mV off.** The kick that biases the comparator inputs coupled through the plates.
+  INT, VHI and VLO are now held at VTUNE until the kick settles, and the plates are halved to 25 fF.
+- **The comparator was far too slow for its current.** At 0.36 mV/ns it took 15 to 20 ns. Diode-loaded
+  gain stages brought it to 5 to 7 ns, and a 4.7 kohm lead resistor in series with C_int cancels the
+  rest at the triangle, so the swing at 2 MHz is within 0.5% of that at 0.5 MHz.
+- **The down current was 20 to 40% above the up current.** sg13_lv output conductance moved the plain
+  mirrors by 30% over the range of INT even at 3 um length. The mirrors are cascoded, and a last 10%
+  from unequal finger counts was removed by matching them.
+- **A second, degenerated DATA input for the down current had no headroom at low INT,** so it was
+  dropped.
+- **ngspice stopped with "timestep too small" at comparator decisions.** The comparator tails on the
+  reference rail kicked the reference core. The comparator has a bias rail of its own. One short run
+  in 24 still stopped with a 1 ns step bound, so the triangle body uses 0.3 ns.
+- **0.29 uA powered down at ff_hot.** Gate leakage of MOS delay capacitors and the floating comparator
+  bias rail. The delay capacitors are cap_cmim and the rail is pulled up when EN is low (0.12 uA).
+- **The running mean was 7 mV off at ss_cold at the VTUNE ends.** Minimum transmission gates were
+  nearly off at mid-rail at 1.08 V. Wider plate switches bring it to within 2 mV.
+- **The string drove current into VTUNE during the hold.** It now stays off until the park switches
+  open.
+
 VCO core
 --------
 
@@ -66,3 +94,14 @@ Benches and run time
   are static pins, so every code now has a run of its own, from power-up with the bits held, as on
   the chip. How a code change inside a power-down upsets the comparator is not yet understood, and
   the datasheet will say that the bits are set before the first enable.
+- **tx_main passed the bench time limit.** signoff gives a bench 30 minutes by default, and tx_main
+  at tt needs about 35 (tune sweep, ten sub-carrier runs, the VTUNE search and a 1.3 us main run of
+  the whole transmitter), so its first whole run gave no figure. tx_main, tx_wake and deviation now
+  have 60 minutes.
+- **The analysis time was missing from the main log.** ``rusage totiter`` prints only the iteration
+  count, so the CPU rate could not be read. The deck now calls ``rusage``, which also prints the
+  analysis time, and a log without it fails the bench.
+- **A fixed swing-run length missed slow triangles.** At 85 C the DATA law moves and the first guess
+  for code 0 ran at about half the planned rate, so the run held fewer than three turns. A run that
+  gives too few turns is now repeated three times as long. Tune steps whose carrier is too slow to
+  count (VCTRL of 0.30 V at ss_cold) are left out of the deviation bench's tune curve.

@@ -38,7 +38,7 @@ def tune_curve(setting):
     path = setting.folder / "vco_tune.txt"
     columns = waves.read(path, ["v(vtune)", "v(out)", "i(vddr)", "i(vddb)", "i(vddf)"])
     path.rename(setting.folder / f"{name}.txt")
-    steps = post.tune_steps(columns)
+    steps = post.tune_steps(columns, skip_quiet=True)
     return TuneCurve([step[0] for step in steps], [step[1] for step in steps])
 
 
@@ -75,8 +75,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimulationError, waves.WaveformError, trim.TrimError, swing.SwingError) as error:
-        print(f"error: deviation: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(sim.command(main, "deviation"))

@@ -18,8 +18,11 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def tune_steps(columns):
-    """(tune volts, frequency, ring current, bias current, buffer current) of each staircase step."""
+def tune_steps(columns, skip_quiet=False):
+    """(tune volts, frequency, ring current, bias current, buffer current) of each staircase step.
+
+    With skip_quiet, a step whose carrier is too slow to give three cycles is left out instead of failing.
+    """
     t = columns["time"]
     steps = [step for step in measure.plateaus(t, columns["v(vtune)"], least=10e-9)]
     if len(steps) < 2:
@@ -27,7 +30,12 @@ def tune_steps(columns):
     found = []
     for start, stop, level in steps:
         start = stop - 0.6 * (stop - start)
-        hertz = measure.frequency(t, columns["v(out)"], start, stop)
+        try:
+            hertz = measure.frequency(t, columns["v(out)"], start, stop)
+        except WaveformError:
+            if skip_quiet:
+                continue
+            raise
         ring, bias, buffer = (abs(measure.average(t, columns[name], start, stop)) for name in ("i(vddr)", "i(vddb)", "i(vddf)"))
         found.append((level, hertz, ring, bias, buffer))
     return found

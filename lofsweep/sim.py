@@ -3,8 +3,11 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from .waves import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -12,7 +15,7 @@ ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) a
                     r"is not a valid .* line|no such command|could not find", re.I | re.M)
 
 
-class SimulationError(RuntimeError):
+class SimulationError(BenchError):
     """An ngspice run that failed or printed an error."""
 
 
@@ -87,3 +90,12 @@ def cpu_seconds(log):
     if not found:
         raise SimulationError("the log gives no analysis time")
     return float(found[-1])
+
+
+def command(main, name):
+    """Run a command bench, turning a bench failure into one line on stderr and exit code 1."""
+    try:
+        return main()
+    except BenchError as error:
+        print(f"error: {name}: {error}", file=sys.stderr)
+        return 1

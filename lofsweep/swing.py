@@ -20,9 +20,10 @@ START = 30e-9     # enable at 10 ns, DATA settled by 22 ns
 SETTLE_PERIODS = 0.6
 MEASURE_PERIODS = 2.0
 TRIM_STEP = 1.19
+LONGER = 3.0
 
 
-class SwingError(RuntimeError):
+class SwingError(waves.BenchError):
     """A sub-carrier run that cannot be read as a triangle at the planned rates."""
 
 
@@ -48,21 +49,29 @@ class Table:
 
 
 def run(setting, tune, segments, expected, name):
-    """One run a segment, from power-up with its code and DATA level held, each long enough for its expected rate."""
+    """One run a segment, from power-up with its code and DATA level held, each long enough for its expected rate.
+
+    A segment that gives too few turns is run once more for LONGER times as long, since the DATA law moves
+    with temperature and the first guess can be slow.
+    """
     for segment, rate in zip(segments, expected):
-        stop = START + (SETTLE_PERIODS + MEASURE_PERIODS) / rate
-        two, one, zero = trim.bits(segment.code)
         label = f"{name}_code{segment.code}"
-        sim.run(setting, label, BODY, {"vtune_v": f"{tune:.5f}", "data_v": f"{segment.data:.5f}", "trim2": two,
-                                       "trim1": one, "trim0": zero, "tstop": f"{stop:.4e}"})
-        path = setting.folder / "subcarrier_tri.txt"
-        columns = waves.read(path, ["v(vctrl)"], until=stop)
-        path.rename(setting.folder / f"{label}.txt")
-        try:
-            segment.rate, segment.swing, mean = measure.triangle(columns["time"], columns["v(vctrl)"],
-                                                                 START + SETTLE_PERIODS / rate)
-        except waves.WaveformError as error:
-            raise SwingError(f"{label}, DATA {segment.data:.3f} V: {error}") from None
+        for stretch in (1.0, LONGER):
+            stop = START + stretch * (SETTLE_PERIODS + MEASURE_PERIODS) / rate
+            two, one, zero = trim.bits(segment.code)
+            sim.run(setting, label, BODY, {"vtune_v": f"{tune:.5f}", "data_v": f"{segment.data:.5f}", "trim2": two,
+                                           "trim1": one, "trim0": zero, "tstop": f"{stop:.4e}"})
+            path = setting.folder / "subcarrier_tri.txt"
+            columns = waves.read(path, ["v(vctrl)"], until=stop)
+            path.rename(setting.folder / f"{label}_{stretch:g}.txt")
+            try:
+                segment.rate, segment.swing, mean = measure.triangle(columns["time"], columns["v(vctrl)"],
+                                                                     START + stretch * SETTLE_PERIODS / rate)
+                break
+            except waves.WaveformError as error:
+                failure = f"{label}, DATA {segment.data:.3f} V, {stop * 1e6:.2f} us: {error}"
+        else:
+            raise SwingError(failure)
         segment.offset = mean - tune
     return segments
 

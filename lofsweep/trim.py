@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from .waves import BenchError
+
 CARRIER_HZ = 3.25e9
 DEVIATION_LOW_HZ = 500e6
 DEVIATION_HIGH_HZ = 700e6
@@ -12,7 +14,7 @@ DEVIATION_TARGET_HZ = 0.5 * (DEVIATION_LOW_HZ + DEVIATION_HIGH_HZ)
 CODES = range(8)
 
 
-class TrimError(RuntimeError):
+class TrimError(BenchError):
     """A tune curve or swing table that the equations cannot use."""
 
 

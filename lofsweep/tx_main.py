@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import deviation, measure, post, sim, swing, trim, waves
+from . import deviation, measure, post, sim, trim, waves
 
 BODY = "benches/tx_main.sp"
 NAMES = ["v(en)", "v(load)", "v(xtx.vctrl)", "i(vosc)", "i(vpa)"]
@@ -51,6 +51,34 @@ def search(setting, code, first):
     raise trim.TrimError(f"no VTUNE within {SEARCH_TRIES} steps gives 3.25 GHz within 0.3%: {points}")
 
 
+def figures(columns, vdd, vdd_pa):
+    """Power at 500 to 530 ns, then span, least power and supply power over the first whole sub-carrier period
+    after the triangle's first turn that follows the DATA step."""
+    found = {}
+    t, load = columns["time"], columns["v(load)"]
+    _, amplitude = measure.tone(t, load, *POUT_WINDOW)
+    found["pout_dbm"] = measure.dbm(amplitude)
+
+    turns, _ = measure.triangle_turns(t, columns["v(xtx.vctrl)"], DATA_STEP)
+    if len(turns) < 3:
+        raise waves.WaveformError(f"{len(turns)} triangle turns after the DATA step, fewer than a whole period")
+    first, last = turns[0], turns[2]
+    found["period_start_ns"] = first * 1e9
+    found["rate_mhz"] = 1e-6 / (last - first)
+    _, freqs = post.smoothed(*measure.cycle_frequencies(t, load, first, last, least_swing=1e-3), SMOOTHING_CYCLES)
+    found["fsweep_min_ghz"] = freqs.min() / 1e9
+    found["fsweep_max_ghz"] = freqs.max() / 1e9
+    found["span_mhz"] = (freqs.max() - freqs.min()) / 1e6
+    _, amps = post.smoothed(*measure.cycle_amplitudes(t, load, first, last), SMOOTHING_CYCLES)
+    found["pmin_dbm"] = measure.dbm(amps.min())
+    osc = measure.average(t, np.abs(columns["i(vosc)"]), first, last) * vdd
+    pa = measure.average(t, np.abs(columns["i(vpa)"]), first, last) * vdd_pa
+    found["posc_mw"] = osc * 1e3
+    found["ppa_mw"] = pa * 1e3
+    found["ptot_mw"] = (osc + pa) * 1e3
+    return found
+
+
 def main():
     setting = sim.Setting.from_environment()
     report = post.report
@@ -70,34 +98,11 @@ def main():
     two, one, zero = trim.bits(code)
     columns, text = run(setting, "main", {"vtune_v": f"{tune:.5f}", "data_v": f"{data:.5f}",
                                           "tdata": f"{DATA_STEP:.4e}", "trim2": two, "trim1": one, "trim0": zero}, MAIN_STOP)
-    t, load = columns["time"], columns["v(load)"]
-    _, amplitude = measure.tone(t, load, *POUT_WINDOW)
-    report("pout_dbm", measure.dbm(amplitude))
-
-    turns, _ = measure.triangle_turns(t, columns["v(xtx.vctrl)"], DATA_STEP)
-    if len(turns) < 3:
-        raise waves.WaveformError(f"{len(turns)} triangle turns after the DATA step, fewer than a whole period")
-    first, last = turns[0], turns[2]
-    report("period_start_ns", first * 1e9)
-    report("rate_mhz", 1e-6 / (last - first))
-    times, freqs = post.smoothed(*measure.cycle_frequencies(t, load, first, last, least_swing=1e-3), SMOOTHING_CYCLES)
-    report("fsweep_min_ghz", freqs.min() / 1e9)
-    report("fsweep_max_ghz", freqs.max() / 1e9)
-    report("span_mhz", (freqs.max() - freqs.min()) / 1e6)
-    _, amps = post.smoothed(*measure.cycle_amplitudes(t, load, first, last), SMOOTHING_CYCLES)
-    report("pmin_dbm", measure.dbm(amps.min()))
-    osc = measure.average(t, np.abs(columns["i(vosc)"]), first, last) * setting.vdd
-    pa = measure.average(t, np.abs(columns["i(vpa)"]), first, last) * setting.vdd_pa
-    report("posc_mw", osc * 1e3)
-    report("ppa_mw", pa * 1e3)
-    report("ptot_mw", (osc + pa) * 1e3)
+    for name, value in figures(columns, setting.vdd, setting.vdd_pa).items():
+        report(name, value)
     report("cpu_s_per_ns", sim.cpu_seconds(text) / (MAIN_STOP * 1e9))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (sim.SimulationError, waves.WaveformError, trim.TrimError, swing.SwingError) as error:
-        print(f"error: tx_main: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(sim.command(main, "tx_main"))

@@ -5,7 +5,11 @@ from pathlib import Path
 import numpy as np
 
 
-class WaveformError(RuntimeError):
+class BenchError(RuntimeError):
+    """A bench that could not give its figures: a failed run, a bad waveform, or a law that does not fit."""
+
+
+class WaveformError(BenchError):
     """A waveform that is missing, garbled or too short to measure."""
 
 

@@ -1,4 +1,4 @@
-* HELPERS
+* LOGIC CELLS
 .subckt sc_inv A Y VDD VSS
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   ; minimum logic
 XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   ; 2x for equal edges
@@ -266,6 +266,8 @@ XW8 D2P VSS cparasitic c=1f
 XW9 O3 VSS cparasitic c=1f
 XW10 O4 VSS cparasitic c=1f
 XW11 VPC VSS cparasitic c=2f
+XW12 S VSS cparasitic c=3f
+XW13 SB VSS cparasitic c=3f
 .ends sc_comp
 
 * STATE

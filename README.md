@@ -21,7 +21,37 @@ C. E. Saavedra, IET Circuits, Devices and Systems, vol. 12, no. 3, 2018), sectio
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is extracted yet), from the `signoff run` of this tree on
+2026-12-21 (its report in `build/signoff/lofsweep/`), at tt unless a corner is named. The tx_main
+figures come from that run's own main deck (`build/signoff/lofsweep/spec/tx_main/tt/main.sp`) run
+again by hand with ngspice, because the bench then had a 30 minute limit that its main run passed;
+the limit is now 60 minutes. CI prints every figure again, and `signoff/pending` lists what is open.
+
+| Row | Limit | tt | Worst corner | State |
+|---|---|---|---|---|
+| cover_low, lowest carrier | at most 3.0 GHz | 2.47 GHz | 4.07 GHz at ff_hot | open at ff_hot |
+| cover_high, highest carrier | at least 3.5 GHz | 5.11 GHz | 3.30 GHz at ss_hot | open at ss_hot and ss_cold |
+| cover_wide (stretch), highest carrier | at least 4.5 GHz | 5.11 GHz | | met |
+| bias_ratio, bias over ring current | at most 8% | 2.64% | 3.82% at ff_hot | met |
+| cover_low_mc, cover_high_mc, bias_ratio_mc (10 seeds) | as above | 2.51 GHz, 5.06 GHz, 2.72% worst | | met |
+| pout, CW power at 3.25 GHz | at least -17 dBm | -11.40 dBm | not measured | open at the corners |
+| ptot, both supplies | at most 2.4 mW | 1.69 mW | | met |
+| main_tt, swept span | 500 to 700 MHz | 670 MHz | | met |
+| main, swept span | 500 to 700 MHz | 670 MHz | not measured | open at the corners |
+| main_pmin, least power over the sweep | at least -17 dBm | -12.22 dBm | not measured | open at the corners |
+| settle, wake to 1% and 1 dB | at most 500 ns | 20 ns | not measured | open at the corners |
+| pd, powered down | at most 3 uA | 0.006 uA | 0.41 uA at ff_hot | met |
+| pa_start, PA bias from zero current | at most 500 ns | 55 ns | 105 ns at ss_cold | met |
+| pa_stab, least real part at the RF pin | at least 0 ohm | 57 ohm | 40 ohm at ss_cold | met |
+| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 674 MHz | not measured | open at the corners |
+| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 677 MHz | not measured | open at the corners |
+| model_agree | at most 3% | | | model not built |
+| psd (stretch) | at most -41 dBm/MHz | | | model not built |
+
+In the main run the triangle turns at 674 ns and runs at 1.99 MHz, and the carrier sweeps from 2.95
+to 3.62 GHz. The oscillator supply takes 0.68 mW and the PA supply 1.02 mW. At tt the deviation bench
+and tx_main both choose code 0, with the 3.25 GHz carrier at VTUNE = 0.554 V, a VCO gain
+of 5.65 GHz/V and a triangle of 118 mV at VCTRL.
 
 ## Commands
 
@@ -43,11 +73,23 @@ its reason.
 
 ![VBP and supply current of bias_gen against a two-transistor replica](doc/bias_transfer.png)
 
-BIAS_SENTENCE
+The figure is a schematic DC sweep at tt (1.2 V, 27 C), made by `make figures` from
+`benches/bias_transfer.sp`. At VCTRL = 0.555 V, where the carrier sits at 3.25 GHz, the choked
+bias_gen draws 7.4 uA against 154 uA for a two-transistor replica sized as one ring stage's starving
+pair. VBP follows VDD minus VCTRL within about 10 mV from 0.40 to 0.65 V. Above 0.65 V a weak
+VCTRL-gated sink pulls VBP to ground, so the starving PMOS are fully on at the top of the window and
+the transfer is no longer linear there.
 
 ## Simulation time
 
-RATE_SENTENCE
+The whole transmitter simulates at 0.87 CPU seconds per simulated ns at tt (tx_main's main run:
+1128 s of ngspice analysis time for 1.3 us, trapezoidal integration with a 10 ps step bound, one
+thread, with other runs sharing the machine). The vco_core with its PA load runs at about 0.4 s/ns,
+and the sub-carrier alone at about 20 s per simulated us. tx_main at tt is the longest bench, at
+about 35 minutes: a tune sweep, ten sub-carrier runs, three 150 ns VTUNE search steps and the 1.3 us
+main run. The first whole sign-off run on this machine took 32 minutes on 7 workers, with tx_main
+stopped at its old 30 minute limit, so CI is expected to take about 40 minutes on 8 cores, over the
+30 minute aim. That is listed in `signoff/pending`.
 
 ## Layout of the repository
 
