@@ -53,7 +53,7 @@ whether the covering run passes at the state of this tree, and which run showed 
      - DATA at 0 V across the edge, pout over 500 to 530 ns, DATA stepped at 530 ns, span, pmin and
        ptot over the first whole sub-carrier period after the first turn, search steps of 150 ns
        measured over their last 30 ns.
-     - tx_main. In place; at tt pout is -11.4 dBm over 500 to 530 ns and the span 670 MHz over the first whole period after the turn at 674 ns.
+     - tx_main. In place; at tt pout is -11.4 dBm over 500 to 530 ns and the span 671 MHz over the first whole period after the first turn.
    * - R6
      - A PA gate DC-coupled to the buffer averages VDD/2, its tail sits in triode and the stage loses
        2.4 to 4.7 dB at ss_cold.
@@ -74,7 +74,7 @@ whether the covering run passes at the state of this tree, and which run showed 
      - blocks dev05, dev2
      - Eight codes in steps of at most 19% (3.3 times), the window a trimmed ratio times a stated
        reference whose spread is counted in the span.
-     - deviation at every corner, with the first and last codes printed. 674 and 677 MHz at tt at code 0 (codes 0 and 7 printed); not measured at the other corners yet (open).
+     - deviation at every corner, with the first and last codes printed. 676 and 678 MHz at tt at code 0 (codes 0 and 7 printed); not measured at the other corners yet (open).
    * - R9
      - At ss_cold (1.08 V) a 0.4 V window around a mid-rail VTUNE lies outside the input range of
        either a plain NMOS or a plain PMOS comparator pair, so the triangle never trips.
@@ -94,7 +94,7 @@ whether the covering run passes at the state of this tree, and which run showed 
      - degrades CI
      - The whole transmitter's CPU seconds per simulated ns is measured at tt and the runs are sized
        from it. No planted fault is aimed at those two benches.
-     - the recorded rate and CI wall time in the README. Recorded: 0.87 CPU s per simulated ns; CI expected near 40 minutes, over the aim, listed as open.
+     - the recorded rate and CI wall time in the README. Recorded: 0.71 CPU s per simulated ns; signoff run 27 minutes and .ci/run 32 minutes on 8 cores, over the 30 minute aim by the venv build, listed as open.
    * - S1
      - The trim bits are static, yet a bench that picks the best code at each corner lets a die pass
        ss_cold and ss_hot with two different codes. The VCO gain at a fixed 3.25 GHz falls about 1.3

@@ -21,11 +21,9 @@ C. E. Saavedra, IET Circuits, Devices and Systems, vol. 12, no. 3, 2018), sectio
 
 ## Results
 
-Figures from the schematic (no layout is extracted yet), from the `signoff run` of this tree on
-2026-12-21 (its report in `build/signoff/lofsweep/`), at tt unless a corner is named. The tx_main
-figures come from that run's own main deck (`build/signoff/lofsweep/spec/tx_main/tt/main.sp`) run
-again by hand with ngspice, because the bench then had a 30 minute limit that its main run passed;
-the limit is now 60 minutes. CI prints every figure again, and `signoff/pending` lists what is open.
+Figures from the schematic (no layout is extracted yet), from the clean-clone CI run of
+2026-12-21 (`bash .ci/run`, whose `signoff run` wrote its report to `build/signoff/lofsweep/`), at tt
+unless a corner is named. CI prints every figure again, and `signoff/pending` lists what is open.
 
 | Row | Limit | tt | Worst corner | State |
 |---|---|---|---|---|
@@ -36,15 +34,15 @@ the limit is now 60 minutes. CI prints every figure again, and `signoff/pending`
 | cover_low_mc, cover_high_mc, bias_ratio_mc (10 seeds) | as above | 2.51 GHz, 5.06 GHz, 2.72% worst | | met |
 | pout, CW power at 3.25 GHz | at least -17 dBm | -11.40 dBm | not measured | open at the corners |
 | ptot, both supplies | at most 2.4 mW | 1.69 mW | | met |
-| main_tt, swept span | 500 to 700 MHz | 670 MHz | | met |
-| main, swept span | 500 to 700 MHz | 670 MHz | not measured | open at the corners |
-| main_pmin, least power over the sweep | at least -17 dBm | -12.22 dBm | not measured | open at the corners |
+| main_tt, swept span | 500 to 700 MHz | 671 MHz | | met |
+| main, swept span | 500 to 700 MHz | 671 MHz | not measured | open at the corners |
+| main_pmin, least power over the sweep | at least -17 dBm | -12.23 dBm | not measured | open at the corners |
 | settle, wake to 1% and 1 dB | at most 500 ns | 20 ns | not measured | open at the corners |
 | pd, powered down | at most 3 uA | 0.006 uA | 0.41 uA at ff_hot | met |
 | pa_start, PA bias from zero current | at most 500 ns | 55 ns | 105 ns at ss_cold | met |
 | pa_stab, least real part at the RF pin | at least 0 ohm | 57 ohm | 40 ohm at ss_cold | met |
-| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 674 MHz | not measured | open at the corners |
-| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 677 MHz | not measured | open at the corners |
+| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 676 MHz | not measured | open at the corners |
+| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 678 MHz | not measured | open at the corners |
 | model_agree | at most 3% | | | model not built |
 | psd (stretch) | at most -41 dBm/MHz | | | model not built |
 
@@ -82,14 +80,12 @@ the transfer is no longer linear there.
 
 ## Simulation time
 
-The whole transmitter simulates at 0.87 CPU seconds per simulated ns at tt (tx_main's main run:
-1128 s of ngspice analysis time for 1.3 us, trapezoidal integration with a 10 ps step bound, one
-thread, with other runs sharing the machine). The vco_core with its PA load runs at about 0.4 s/ns,
-and the sub-carrier alone at about 20 s per simulated us. tx_main at tt is the longest bench, at
-about 35 minutes: a tune sweep, ten sub-carrier runs, three 150 ns VTUNE search steps and the 1.3 us
-main run. The first whole sign-off run on this machine took 32 minutes on 7 workers, with tx_main
-stopped at its old 30 minute limit, so CI is expected to take about 40 minutes on 8 cores, over the
-30 minute aim. That is listed in `signoff/pending`.
+The whole transmitter simulates at 0.71 CPU seconds per simulated ns at tt (tx_main's main run in
+the CI run: 1.3 us with trapezoidal integration, a 10 ps step bound and one thread). The vco_core
+with its PA load runs at about 0.4 s/ns, and the sub-carrier alone at about 20 s per simulated us.
+tx_main at tt is the longest bench: a tune sweep, ten sub-carrier runs, three 150 ns VTUNE search
+steps and the 1.3 us main run. In the CI run of 2026-12-21 on 8 cores, `signoff run` took 27 minutes
+and the whole of `.ci/run`, with the venv build, 32 minutes, against the 30 minute aim.
 
 ## Layout of the repository
 
