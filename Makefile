@@ -1,9 +1,10 @@
 VENV := .venv
 BIN := $(abspath $(VENV))/bin
 CONFIG := signoff/lofsweep.toml
+PDK_ROOT ?= /opt/pdk
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 
-.PHONY: venv test signoff check sim-tt figures clean
+.PHONY: venv test signoff check sim-tt figures layout clean
 
 venv: $(VENV)/.installed
 
@@ -32,6 +33,11 @@ sim-tt: venv
 # DATASHEET FIGURES
 figures: venv
 	$(BIN)/python -m lofsweep.bias_figure
+
+# DRAWN VCO CORE
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py -rd output=build/gds/vco_core.gds
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 vco_tune: vco_core carrier and supply currents over a VTUNE staircase, with the PA as its load
+.include spice/pa.spice
 .include benches/lmatch.spice
 
 .param vlo=0.40 vhi=0.93 nstep=8 tstep=40n
