@@ -1,10 +1,9 @@
-tx_wake: whole transmitter waking from an upset park state, CW and with the triangle running
-.include spice/lofsweep_tx.spice
-.include benches/lmatch.spice
+* whole transmitter waking from an upset park, CW or with the triangle running
+.include $ROOT/spice/lofsweep_tx.spice
+.include $ROOT/benches/lmatch.spice
 
-* The 3.25 GHz tune level and the 2 MHz DATA level of code 3 at tt, from the datasheet.
 .param vtune_v=0.555 data2_v=0.48 trim2=0 trim1=1 trim0=1
-.param swept=0 upset=0 ten=200n
+.param swept=0 upset=0 ten=200n tstop=730n
 
 * SUPPLIES
 VOSC vdd_osc 0 {vdd}
@@ -30,31 +29,13 @@ Xlm rfout load lmatch
 * C_int and VCTRL start off the park level in opposite directions, so Cc holds 2 x upset at t = 0.
 .ic v(xtx.xsub.tri)={vtune_v+upset} v(xtx.xsub.int)={vtune_v+upset} v(xtx.vctrl)={vtune_v-upset}
 
+.csparam tstop={tstop}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(en) v(load) v(xtx.vctrl)
-
-* FINAL STATE: parked exactly, DATA at 0 V, short off-time
-alterparam ten=20n
-reset
-tran 20p 420n
-wrdata tx_wake_ref.txt v(en) v(load) v(xtx.vctrl)
-destroy all
-
-* CW WAKE: upset park, least off-time, DATA at 0 V
-alterparam ten=200n
-alterparam upset=0.1
-reset
-tran 20p 730n
-wrdata tx_wake_cw.txt v(en) v(load) v(xtx.vctrl)
-destroy all
-
-* SWEPT WAKE: upset park, least off-time, DATA at its 2 MHz level from the edge
-alterparam swept=1
-reset
-tran 20p 850n
-wrdata tx_wake_fm.txt v(en) v(load) v(xtx.vctrl)
+tran 20p $&tstop
+wrdata tx_wake.txt v(en) v(load) v(xtx.vctrl)
+rusage
 .endc
-.end

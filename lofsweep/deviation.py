@@ -34,10 +34,8 @@ def tune_curve(setting):
     """Carrier against VCTRL from the vco_tune deck, over the window and the triangle's reach above it."""
     low, high = 0.30, min(setting.vdd - 0.05, 1.10)
     name = f"tune_{setting.temp:g}C"
-    sim.run(setting, name, TUNE_BENCH, {"vlo": low, "vhi": f"{high:.3f}", "nstep": TUNE_STEPS, "tstep": TUNE_STEP_TIME})
-    path = setting.folder / "vco_tune.txt"
-    columns = waves.read(path, ["v(vtune)", "v(out)", "i(vddr)", "i(vddb)", "i(vddf)"])
-    path.rename(setting.folder / f"{name}.txt")
+    columns, _ = sim.run_waves(setting, name, TUNE_BENCH, "vco_tune.txt", ["v(vtune)", "v(out)", "i(vddr)", "i(vddb)", "i(vddf)"],
+                               {"vlo": low, "vhi": f"{high:.3f}", "nstep": TUNE_STEPS, "tstep": TUNE_STEP_TIME})
     steps = post.tune_steps(columns, skip_quiet=True)
     return TuneCurve([step[0] for step in steps], [step[1] for step in steps])
 

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import waves
 from .waves import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,6 +83,18 @@ def run(setting, name, bench, params=None, extra=(), timeout=3600):
         reason = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
     return text
+
+
+def run_waves(setting, name, bench, written, names, params=None, until=None):
+    """Run a bench body and read the waveform file that it writes, kept in the folder under the run's name.
+
+    Returns (columns, log text).
+    """
+    text = run(setting, name, bench, params)
+    path = setting.folder / written
+    columns = waves.read(path, names, until=until)
+    path.rename(setting.folder / f"{name}.txt")
+    return columns, text
 
 
 def cpu_seconds(log):

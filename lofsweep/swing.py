@@ -1,8 +1,8 @@
 """Tune-node swing of the sub-carrier at each trim code and rate, from transistor runs of the subcarrier.
 
-Ten runs a temperature: the eight codes with DATA near the 2 MHz level of each, then codes 0 and 7 near
-0.5 MHz. Two laws, both first order in the physics of the relaxation
-oscillator, carry the measured points to exactly 0.5 and 2 MHz:
+Nine runs a temperature: the eight codes with DATA near the 2 MHz level of each, then the last code near
+0.5 MHz, and once more any run whose triangle came out too slow to measure. Two laws, both first order in
+the physics of the relaxation oscillator, carry the measured points to exactly 0.5 and 2 MHz:
 
 - rate x swing = gain x (DATA - offset), the V-to-I of the DATA pin into C_int;
 - swing = window x (1 + delay x rate), the overshoot of a comparator with a fixed delay.
@@ -18,7 +18,7 @@ RATES = (0.5e6, 2e6)
 BODY = "benches/subcarrier_tri.sp"
 START = 30e-9     # enable at 10 ns, DATA settled by 22 ns
 SETTLE_PERIODS = 0.6
-MEASURE_PERIODS = 2.0
+MEASURE_PERIODS = 1.6
 TRIM_STEP = 1.19
 LONGER = 3.0
 
@@ -59,11 +59,9 @@ def run(setting, tune, segments, expected, name):
         for stretch in (1.0, LONGER):
             stop = START + stretch * (SETTLE_PERIODS + MEASURE_PERIODS) / rate
             two, one, zero = trim.bits(segment.code)
-            sim.run(setting, label, BODY, {"vtune_v": f"{tune:.5f}", "data_v": f"{segment.data:.5f}", "trim2": two,
-                                           "trim1": one, "trim0": zero, "tstop": f"{stop:.4e}"})
-            path = setting.folder / "subcarrier_tri.txt"
-            columns = waves.read(path, ["v(vctrl)"], until=stop)
-            path.rename(setting.folder / f"{label}_{stretch:g}.txt")
+            columns, _ = sim.run_waves(setting, f"{label}_{stretch:g}", BODY, "subcarrier_tri.txt", ["v(vctrl)"],
+                                       {"vtune_v": f"{tune:.5f}", "data_v": f"{segment.data:.5f}", "trim2": two,
+                                        "trim1": one, "trim0": zero, "tstop": f"{stop:.4e}"}, until=stop)
             try:
                 segment.rate, segment.swing, mean = measure.triangle(columns["time"], columns["v(vctrl)"],
                                                                      START + stretch * SETTLE_PERIODS / rate)
@@ -88,15 +86,14 @@ def table(setting, tune, data_2mhz, data_offset):
         raise SwingError(f"the sub-carrier rate does not rise with DATA at {label}")
     offset = -intercept / gain
 
-    edges = [fast[0], fast[-1]]
-    slow_plan = [Segment(segment.code, offset + 0.5e6 * segment.swing / gain) for segment in edges]
-    slow = run(setting, tune, slow_plan, [0.5e6] * len(slow_plan), f"swing_slow_{label}")
-
-    delays = []
-    for quick, late in zip(edges, slow):
-        denominator = late.swing * quick.rate - quick.swing * late.rate
-        delays.append((quick.swing - late.swing) / denominator if denominator else 0.0)
-    delay = float(np.mean(delays))
+    # The last code has the widest triangle, so its two rates give the comparator delay most exactly.
+    quick = fast[-1]
+    late, = run(setting, tune, [Segment(quick.code, offset + 0.5e6 * quick.swing / gain)], [0.5e6], f"swing_slow_{label}")
+    denominator = late.swing * quick.rate - quick.swing * late.rate
+    if denominator == 0:
+        raise SwingError(f"the 0.5 and 2 MHz runs of code {quick.code} give no comparator delay at {label}")
+    delay = (quick.swing - late.swing) / denominator
+    slow = [late]
 
     swings, levels = {}, {}
     for segment in fast:

@@ -19,11 +19,7 @@ SMOOTHING_CYCLES = 8
 
 
 def run(setting, name, params, stop):
-    text = sim.run(setting, name, BODY, params | {"tstop": f"{stop:.4e}"})
-    path = setting.folder / "tx_main.txt"
-    columns = waves.read(path, NAMES, until=stop)
-    path.rename(setting.folder / f"{name}.txt")
-    return columns, text
+    return sim.run_waves(setting, name, BODY, "tx_main.txt", NAMES, params | {"tstop": f"{stop:.4e}"}, until=stop)
 
 
 def carrier(setting, tune, code):

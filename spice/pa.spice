@@ -27,7 +27,7 @@ XRB vn gate VSS rhigh w=0.5u l=10u b=0                      ; 30 kohm, 7 ns with
 XCIN IN gate cap_cmim w=12u l=12u                           ; 216 fF, passes 91% of the swing
 
 * COMMON-SOURCE STAGE
-XMN drain gate VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6      ; 0.97 mA driven, -11.3 dBm at tt
+XMN drain gate VSS VSS sg13_lv_nmos w=9u l=0.13u ng=5       ; -12.3 dBm at tt, leaves -15.2 dBm at ss_hot for the sweep edge
 XMP drain pg VDD VDD sg13_lv_pmos w=30u l=0.13u ng=12       ; wide for a low VSG, wider adds only cap
 XRG pg drain VSS rppd w=0.5u l=9.7u b=0                     ; 5 kohm, sets the inductance
 XCOUT drain RFOUT cap_cmim w=30u l=30u                      ; 1.35 pF, 36 ohm at 3.25 GHz

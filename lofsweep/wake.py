@@ -1,0 +1,58 @@
+"""Wake bench: the whole transmitter on its corner's own 3.25 GHz channel, from an upset park."""
+
+import sys
+
+from . import deviation, post, sim, swing, trim
+
+BODY = "benches/tx_wake.sp"
+NAMES = ["v(en)", "v(load)", "v(xtx.vctrl)"]
+CODE = 3                  # the datasheet's code for the wake figures
+LAST_CODE = 7
+DATA_STEP = 0.1
+REFERENCE = {"ten": 20e-9, "tstop": 420e-9}
+UPSET = {"ten": 200e-9, "tstop": 730e-9}
+SWEPT = {"ten": 200e-9, "tstop": 850e-9}
+
+
+def data_level(setting, tune):
+    """(DATA level of a 2 MHz triangle at CODE, peak-to-peak of the last code's triangle).
+
+    Two runs at CODE give the DATA law, rate = gain x (DATA - offset), and a third at the last code gives
+    the largest window that a burst can leave on Cc.
+    """
+    first = deviation.DATA_2MHZ
+    label = f"wake_{setting.temp:g}C"
+    low, = swing.run(setting, tune, [swing.Segment(CODE, first)], [2e6], f"{label}_low")
+    high, = swing.run(setting, tune, [swing.Segment(CODE, first + DATA_STEP)], [2e6], f"{label}_high")
+    if high.rate <= low.rate:
+        raise swing.SwingError("the sub-carrier rate does not rise with DATA")
+    gain = (high.rate - low.rate) / (high.data - low.data)
+    level = low.data + (2e6 - low.rate) / gain
+    guess = level + (level - low.data + low.rate / gain) * (swing.TRIM_STEP ** (LAST_CODE - CODE) - 1)
+    last, = swing.run(setting, tune, [swing.Segment(LAST_CODE, guess)], [2e6], label)
+    return level, last.swing
+
+
+def main():
+    setting = sim.Setting.from_environment()
+    report = post.report
+    curve = deviation.tune_curve(setting)
+    tune = curve.tune_for()
+    data, last_swing = data_level(setting, tune)
+    report("code", CODE)
+    report("vtune_v", tune)
+    report("data2_v", data)
+    report("upset_mv", last_swing / 2 * 1e3)
+
+    two, one, zero = trim.bits(CODE)
+    common = {"vtune_v": f"{tune:.5f}", "data2_v": f"{data:.5f}", "trim2": two, "trim1": one, "trim0": zero}
+    for name, timing, extra in (("ref", REFERENCE, {}), ("cw", UPSET, {"upset": f"{last_swing / 2:.5f}"}),
+                                ("fm", SWEPT, {"upset": f"{last_swing / 2:.5f}", "swept": 1})):
+        params = common | extra | {key: f"{value:.4e}" for key, value in timing.items()}
+        sim.run_waves(setting, f"tx_wake_{name}", BODY, "tx_wake.txt", NAMES, params, until=timing["tstop"])
+    post.tx_wake(setting.folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(sim.command(main, "tx_wake"))

@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from lofsweep import sim, swing, wake
+
+OFFSET = 0.15
+GAIN = 2.4e5          # rate x swing per volt of DATA above the offset
+
+
+def window(code):
+    return 0.08 * swing.TRIM_STEP ** code
+
+
+def setting():
+    return sim.Setting(Path("."), ".temp 27\n", Path("cells.spice"), "x", 1.2, 27.0, 1.2)
+
+
+def law(asked, gain=GAIN):
+    """A stand-in for the sub-carrier runs, with a known DATA law."""
+    def run(_setting, _tune, segments, _expected, _name):
+        for segment in segments:
+            asked.append((segment.code, segment.data))
+            segment.swing = window(segment.code)
+            segment.rate = gain * (segment.data - OFFSET) / segment.swing
+        return segments
+    return run
+
+
+def test_data_level_and_last_window(monkeypatch):
+    asked = []
+    monkeypatch.setattr(swing, "run", law(asked))
+    level, last = wake.data_level(setting(), 0.55)
+    assert level == pytest.approx(OFFSET + 2e6 * window(wake.CODE) / GAIN, rel=1e-9)
+    assert last == pytest.approx(window(wake.LAST_CODE), rel=1e-12)
+    code, data = asked[-1]
+    assert code == wake.LAST_CODE
+    assert data == pytest.approx(OFFSET + 2e6 * window(wake.LAST_CODE) / GAIN, rel=1e-9)
+
+
+def test_a_rate_that_falls_with_data_is_refused(monkeypatch):
+    monkeypatch.setattr(swing, "run", law([], gain=-GAIN))
+    with pytest.raises(swing.SwingError, match="does not rise"):
+        wake.data_level(setting(), 0.55)
