@@ -18,9 +18,10 @@ $(VENV)/.installed: pyproject.toml
 test: venv
 	$(BIN)/python -m pytest -q
 
-# SIGN-OFF, EVERY BENCH AT EVERY CORNER
-signoff: venv
+# SIGN-OFF, EVERY BENCH AT EVERY CORNER, THEN THE DRAWN CORE
+signoff: venv layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/vco_core.toml
 
 check: test signoff
 	@echo "=== signoff/pending"
