@@ -2,7 +2,8 @@ vco_tune: vco_core carrier and supply currents over a VTUNE staircase, with the 
 .include spice/pa.spice
 .include benches/lmatch.spice
 
-.param vlo=0.40 vhi=0.93 nstep=8 tstep=40n
+* The top of the range sits 0.15 V below VDD_OSC to leave headroom for the triangle.
+.param vlo=0.25 vhi={vdd-0.15} nstep=12 tstep=30n
 .csparam tstop={nstep*tstep}
 
 * SUPPLIES
@@ -26,9 +27,9 @@ Xlm rfout load lmatch
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vtune) v(out) i(vddr) i(vddb) i(vddf)
+save v(vtune) v(out) v(vddr) v(xcore.vbp) i(vddr) i(vddb) i(vddf)
 tran 10p $&tstop
-wrdata vco_tune.txt v(vtune) v(out) i(vddr) i(vddb) i(vddf)
+wrdata vco_tune.txt v(vtune) v(out) v(vddr) v(xcore.vbp) i(vddr) i(vddb) i(vddf)
 .endc
 
 .end

@@ -7,11 +7,15 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, waves
+from .trim import TrimError, TuneCurve
 from .waves import WaveformError
 
 FREQUENCY_TOLERANCE = 0.01
 AMPLITUDE_TOLERANCE_DB = 1.0
 SMOOTHING_CYCLES = 4
+TOP_MARGIN = 0.15        # VCTRL headroom below VDD_OSC that the triangle needs
+LINE_SPAN = 0.15         # half width of the VBP straight-line window around the 3.25 GHz VCTRL
+LINE_LEAST_STEPS = 3
 
 
 def report(name, value):
@@ -41,17 +45,99 @@ def tune_steps(columns, skip_quiet=False):
     return found
 
 
+def step_averages(columns, name):
+    """Mean of one vector over the same part of each staircase step that tune_steps measures."""
+    t = columns["time"]
+    found = []
+    for start, stop, _ in measure.plateaus(t, columns["v(vtune)"], least=10e-9):
+        start = stop - 0.6 * (stop - start)
+        found.append(measure.average(t, columns[name], start, stop))
+    return found
+
+
+def line_departure(volts, values, centre, span=LINE_SPAN):
+    """Worst distance of values from their least-squares straight line, over the steps within span of centre."""
+    volts, values = np.asarray(volts), np.asarray(values)
+    inside = np.abs(volts - centre) <= span + 1e-9
+    if np.count_nonzero(inside) < LINE_LEAST_STEPS:
+        raise WaveformError(f"{np.count_nonzero(inside)} tune steps within {span:.2f} V of {centre:.3f} V, "
+                            f"fewer than {LINE_LEAST_STEPS} for a straight line")
+    slope, offset = np.polyfit(volts[inside], values[inside], 1)
+    return float(np.max(np.abs(values[inside] - (slope * volts[inside] + offset))))
+
+
+def rising_tail(hertz):
+    """Index of the first step of the longest run that rises to the top step.
+
+    Below the floor of the tune curve the carrier is flat, and a step can read a little above the next.
+    """
+    first = len(hertz) - 1
+    while first > 0 and hertz[first - 1] < hertz[first]:
+        first -= 1
+    return first
+
+
 def vco_tune(folder):
-    columns = waves.read(folder / "vco_tune.txt", ["v(vtune)", "v(out)", "i(vddr)", "i(vddb)", "i(vddf)"])
-    steps = tune_steps(columns)
+    columns = waves.read(folder / "vco_tune.txt", ["v(vtune)", "v(out)", "i(vddr)", "i(vddb)", "i(vddf)",
+                                                   "v(vddr)", "v(xcore.vbp)"])
+    every = tune_steps(columns, skip_quiet=True)
+    vbp_every = step_averages(columns, "v(xcore.vbp)")
+    if len(vbp_every) != len(measure.plateaus(columns["time"], columns["v(vtune)"], least=10e-9)):
+        raise WaveformError("the VBP steps do not match the tune steps")
+    levels = [level for _, _, level in measure.plateaus(columns["time"], columns["v(vtune)"], least=10e-9)]
+    vbp = [vbp_every[levels.index(step[0])] for step in every]
+    steps = every
+    if len(steps) < 2:
+        raise WaveformError(f"{len(steps)} tune steps with a carrier, fewer than 2")
+    report("quiet_steps", len(levels) - len(steps))
     for index, (level, hertz, ring, bias, buffer) in enumerate(steps):
         report(f"tune{index}_v", level)
         report(f"tune{index}_ghz", hertz / 1e9)
         report(f"tune{index}_ring_ua", ring * 1e6)
         report(f"tune{index}_buffer_ua", buffer * 1e6)
+        report(f"tune{index}_vbp_v", vbp[index])
     report("fmin_ghz", min(step[1] for step in steps) / 1e9)
     report("fmax_ghz", max(step[1] for step in steps) / 1e9)
     report("bias_ratio_pct", max(100 * step[3] / step[2] for step in steps))
+
+    # FIGURES ON THE FITTED CURVE
+    volts = np.array([step[0] for step in steps])
+    vdd = float(np.median(columns["v(vddr)"]))
+    top = vdd - TOP_MARGIN
+    if abs(top - volts.max()) < 1e-3:
+        top = float(volts.max())
+    hertz = np.array([step[1] for step in steps])
+    first = rising_tail(hertz)
+    try:
+        curve = TuneCurve(volts[first:], hertz[first:])
+    except TrimError as error:
+        raise WaveformError(f"tune curve: {error}") from None
+    missing = []
+    try:
+        report("f_top_ghz", float(curve.frequency(top)) / 1e9)
+    except TrimError as error:
+        missing.append(f"f_top_ghz ({error})")
+    crossings = {}
+    for label, target in (("2g95", 2.95e9), ("3g25", 3.25e9), ("3g55", 3.55e9)):
+        try:
+            tune = curve.tune_for(target)
+            if np.any(hertz[:first] >= target):
+                raise TrimError(f"{target / 1e9:.2f} GHz is also reached below the rising part of the curve")
+            crossings[label] = tune
+            report(f"vctrl_{label}_v", crossings[label])
+        except TrimError as error:
+            missing.append(f"vctrl_{label}_v ({error})")
+    if "3g25" in crossings:
+        centre = crossings["3g25"]
+        report("kvco_ghz_per_v", curve.gain(centre) / 1e9)
+        report("ring_3g25_ua", 1e6 * float(np.interp(centre, volts, [step[2] for step in steps])))
+        report("buffer_3g25_ua", 1e6 * float(np.interp(centre, volts, [step[4] for step in steps])))
+        report("vbp_line_mv", 1e3 * line_departure(volts, vbp, centre))
+    else:
+        missing.append("kvco_ghz_per_v, ring_3g25_ua, buffer_3g25_ua and vbp_line_mv")
+    # These figures have no row of their own, so a corner whose curve does not reach them says so and goes on.
+    for item in missing:
+        print(f"note: vco_tune gives no {item}", file=sys.stderr)
 
 
 def smoothed(times, values, count=SMOOTHING_CYCLES):

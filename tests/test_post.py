@@ -13,17 +13,23 @@ def figures(capsys):
     return {name: values[-1] for name, values in found.items()}
 
 
-def staircase_case(folder, swap=False):
+def staircase_case(folder, swap=False, bump=0.009, gain=4e9, columns=None, steps_ghz=None):
     t = jittered_time(160e-9, 10e-12)
     step = np.floor(t / 40e-9).clip(max=3)
     vtune = 0.4 + 0.1 * step
-    hertz = 2.5e9 + 4e9 * (vtune - 0.4)
+    hertz = 2.5e9 + gain * (vtune - 0.4)
+    if steps_ghz is not None:
+        hertz = 1e9 * np.asarray(steps_ghz)[step.astype(int)]
     phase = np.concatenate(([0.0], np.cumsum(2 * np.pi * hertz[:-1] * np.diff(t))))
     ring, bias = -300e-6 * (1 + vtune), -9e-6 + 0 * t
     if swap:
         ring, bias = bias, ring
-    write_waves(folder / "vco_tune.txt", {"time": t, "v(vtune)": vtune, "v(out)": 0.6 + 0.6 * np.sin(phase),
-                                         "i(vddr)": ring, "i(vddb)": bias, "i(vddf)": -200e-6 + 0 * t})
+    vbp = 1.0 - 0.8 * vtune + bump * (step == 2)
+    waves = {"time": t, "v(vtune)": vtune, "v(out)": 0.6 + 0.6 * np.sin(phase), "v(vddr)": 0.85 + 0 * t,
+             "v(xcore.vbp)": vbp, "i(vddr)": ring, "i(vddb)": bias, "i(vddf)": -200e-6 + 0 * t}
+    if columns is not None:
+        waves = {name: value for name, value in waves.items() if name in columns}
+    write_waves(folder / "vco_tune.txt", waves)
 
 
 def test_vco_tune_figures(tmp_path, capsys):
@@ -36,10 +42,92 @@ def test_vco_tune_figures(tmp_path, capsys):
     assert found["tune2_ring_ua"] == pytest.approx(480, rel=1e-3)
 
 
+def test_vco_tune_curve_figures(tmp_path, capsys):
+    # 2.5 GHz at 0.4 V rising 4 GHz/V, supply 0.85 V, so the top step at 0.7 V is VDD - 0.15 V
+    staircase_case(tmp_path)
+    post.vco_tune(tmp_path)
+    found = figures(capsys)
+    assert found["vctrl_2g95_v"] == pytest.approx(0.5125, abs=2e-3)
+    assert found["vctrl_3g25_v"] == pytest.approx(0.5875, abs=2e-3)
+    assert found["vctrl_3g55_v"] == pytest.approx(0.6625, abs=2e-3)
+    assert found["kvco_ghz_per_v"] == pytest.approx(4.0, rel=0.02)
+    assert found["f_top_ghz"] == pytest.approx(3.7, rel=2e-3)
+    assert found["ring_3g25_ua"] == pytest.approx(300 * 1.5875, rel=1e-2)
+    assert found["tune1_vbp_v"] == pytest.approx(1.0 - 0.8 * 0.5, abs=1e-4)
+    assert found["tune2_vbp_v"] == pytest.approx(1.0 - 0.8 * 0.6 + 0.009, abs=1e-4)
+
+
+def test_vbp_line_departure(tmp_path, capsys):
+    # The window 0.4375 to 0.7375 V holds the steps at 0.5, 0.6 and 0.7 V. A 9 mV rise of the middle one
+    # moves the best line up by 3 mV, so the worst departure is 6 mV.
+    staircase_case(tmp_path)
+    post.vco_tune(tmp_path)
+    assert figures(capsys)["vbp_line_mv"] == pytest.approx(6.0, abs=0.1)
+
+
+def test_vbp_straight_line_departs_nothing(tmp_path, capsys):
+    staircase_case(tmp_path, bump=0.0)
+    post.vco_tune(tmp_path)
+    assert figures(capsys)["vbp_line_mv"] == pytest.approx(0.0, abs=0.05)
+
+
 def test_vco_tune_swapped_supplies_show(tmp_path, capsys):
     staircase_case(tmp_path, swap=True)
     post.vco_tune(tmp_path)
     assert figures(capsys)["bias_ratio_pct"] > 1000
+
+
+def test_vco_tune_falling_curve_fails(tmp_path, capsys):
+    staircase_case(tmp_path, gain=-1.5e9)
+    with pytest.raises(post.WaveformError, match="tune curve"):
+        post.vco_tune(tmp_path)
+    assert "kvco_ghz_per_v" not in figures(capsys)
+
+
+def test_vco_tune_short_curve_says_what_it_lacks(tmp_path, capsys):
+    # Tops out at 3.1 GHz, so there is no VCTRL of 3.25 or 3.55 GHz to give
+    staircase_case(tmp_path, gain=2e9)
+    post.vco_tune(tmp_path)
+    assert "no vctrl_3g25_v" in capsys.readouterr().err
+    post.vco_tune(tmp_path)
+    found = figures(capsys)
+    assert "vctrl_3g25_v" not in found and "kvco_ghz_per_v" not in found
+    assert found["vctrl_2g95_v"] == pytest.approx(0.625, abs=2e-3)
+    assert found["f_top_ghz"] == pytest.approx(3.1, rel=2e-3)
+
+
+def test_flat_floor_is_left_out_of_the_curve(tmp_path, capsys):
+    # The bottom step reads above the next, as a floor does; the crossings lie on the rising part
+    staircase_case(tmp_path, steps_ghz=[2.2, 2.1, 3.1, 3.7])
+    post.vco_tune(tmp_path)
+    found = figures(capsys)
+    assert found["fmin_ghz"] == pytest.approx(2.1, rel=2e-3)
+    assert found["vctrl_3g25_v"] == pytest.approx(0.625, abs=5e-3)
+
+
+def test_crossing_below_the_rising_part_is_not_given(tmp_path, capsys):
+    staircase_case(tmp_path, steps_ghz=[3.3, 2.1, 3.1, 3.7])
+    post.vco_tune(tmp_path)
+    captured = capsys.readouterr()
+    assert "vctrl_3g25_v" in captured.err and "also reached below" in captured.err
+    assert "vctrl_3g25_v =" not in captured.out and "fmin_ghz = 2.1" in captured.out
+
+
+def test_vco_tune_without_vbp_fails(tmp_path, monkeypatch, capsys):
+    staircase_case(tmp_path, columns=["time", "v(vtune)", "v(out)", "v(vddr)", "i(vddr)", "i(vddb)", "i(vddf)"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["vco_tune"]) == 1
+    assert "v(xcore.vbp)" in capsys.readouterr().err
+
+
+def test_vco_tune_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
+    staircase_case(tmp_path)
+    lines = (tmp_path / "vco_tune.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "vco_tune.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["vco_tune"]) == 1
+    assert "not a number" in capsys.readouterr().err
 
 
 def start_case(folder, edge=100e-9, tau=50e-9, delay=10e-9):
@@ -111,3 +199,14 @@ def test_truncated_waveform_fails(tmp_path, monkeypatch, capsys, cases):
 
 def test_unknown_bench_is_a_usage_error(capsys):
     assert post.main(["nobench"]) == 2
+
+
+def test_quiet_bottom_step_is_counted_and_left_out(tmp_path, capsys):
+    # No carrier on the first step, as at ss_cold at the bottom of the range
+    staircase_case(tmp_path, steps_ghz=[0.0, 2.1, 3.1, 3.7])
+    post.vco_tune(tmp_path)
+    found = figures(capsys)
+    assert found["quiet_steps"] == 1
+    assert found["fmin_ghz"] == pytest.approx(2.1, rel=2e-3)
+    assert found["tune0_v"] == pytest.approx(0.5)
+    assert found["tune0_vbp_v"] == pytest.approx(1.0 - 0.8 * 0.5, abs=1e-3)
