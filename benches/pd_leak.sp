@@ -2,7 +2,7 @@ pd_leak: whole transmitter powered down, worst over the ends of VTUNE, DATA and 
 .include spice/lofsweep_tx.spice
 .include benches/lmatch.spice
 
-.param vtune_v=0.40 data_v=0 trim_v=0
+.param vtune_v=0.25 data_v=0 trim_v=0
 
 * SUPPLIES
 VOSC vdd_osc 0 {vdd}
@@ -24,9 +24,10 @@ Xtx vdd_osc vdd_pa 0 en vtune trim2 trim1 trim0 data rfout lofsweep_tx
 Xlm rfout load lmatch
 
 .csparam vdd_now={vdd}
+.csparam vtune_top={vdd-0.15}
 .control
 save i(vosc) i(vpa)
-foreach tune 0.40 0.93
+foreach tune 0.25 $&vtune_top
   foreach data 0 $&vdd_now
     foreach code 0 $&vdd_now
       alterparam vtune_v=$tune
