@@ -214,21 +214,41 @@ def tx_wake(folder):
     report("settle_ns", max(frequency_time, amplitude_time, fm_time) * 1e9)
 
 
-def pa_start(folder):
-    columns = waves.read(folder / "pa_start.txt", ["v(en)", "i(vpa)"])
+LEAST_START_RUN = 500e-9
+
+
+def start_time(columns, running, least_run=LEAST_START_RUN):
+    """Enable edge to the last rise of the current through 90% of the running current.
+
+    A current that is still below 90% at the end of the run gives the run's length after the edge, the least
+    that the start can take, so a reference stuck at zero current reads as a start longer than the run.
+    Returns (seconds, started).
+    """
     t, current = columns["time"], np.abs(columns["i(vpa)"])
     start = measure.edge(t, columns["v(en)"])
-    tail = t >= t[-1] - 0.1 * (t[-1] - start)
-    final = float(np.mean(current[tail]))
-    if final <= 0:
-        raise WaveformError("the PA draws no current at the end of the run")
-    after = t >= start
-    low = np.nonzero(after & (current < 0.9 * final))[0]
+    if t[-1] - start < least_run:
+        raise WaveformError(f"the run ends {(t[-1] - start) * 1e9:.0f} ns after the edge, short of {least_run * 1e9:.0f} ns")
+    low = np.nonzero((t >= start) & (current < 0.9 * running))[0]
     if len(low) and low[-1] == len(t) - 1:
-        raise WaveformError("the PA current is below 90% of its final value at the end of the run")
-    start_time = 0.0 if not len(low) else t[low[-1] + 1] - start
-    report("ibias_final_ua", final * 1e6)
-    report("start_ns", start_time * 1e9)
+        return t[-1] - start, False
+    return (0.0 if not len(low) else t[low[-1] + 1] - start), True
+
+
+def pa_start(folder):
+    columns = waves.read(folder / "pa_start.txt", ["v(en)", "i(vpa)"])
+    forced = waves.read(folder / "pa_start_forced.txt", ["v(en)", "i(vpa)"])
+    tail = forced["time"] >= 0.9 * forced["time"][-1]
+    running = float(np.mean(np.abs(forced["i(vpa)"][tail])))
+    if running <= 0:
+        raise WaveformError("the PA draws no current at the end of the run from its running state")
+    seconds, started = start_time(columns, running)
+    final = columns["time"] >= 0.9 * columns["time"][-1]
+    report("ibias_running_ua", running * 1e6)
+    report("ibias_final_ua", float(np.mean(np.abs(columns["i(vpa)"][final]))) * 1e6)
+    if not started:
+        print("note: pa_start: the current never reaches 90% of the running current, so start_ns is the "
+              "run's length after the edge", file=sys.stderr)
+    report("start_ns", seconds * 1e9)
 
 
 BENCHES = {"vco_tune": vco_tune, "tx_wake": tx_wake, "pa_start": pa_start}

@@ -130,11 +130,12 @@ def test_vco_tune_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
     assert "not a number" in capsys.readouterr().err
 
 
-def start_case(folder, edge=100e-9, tau=50e-9, delay=10e-9):
+def start_case(folder, edge=100e-9, tau=50e-9, delay=10e-9, final=1e-3, running=1e-3):
     t = np.linspace(0, 1e-6, 20001)
     en = 1.2 * (t > edge)
-    current = -1e-3 * (1 - np.exp(-(t - edge - delay).clip(0) / tau))
+    current = -final * (1 - np.exp(-(t - edge - delay).clip(0) / tau))
     write_waves(folder / "pa_start.txt", {"time": t, "v(en)": en, "i(vpa)": current})
+    write_waves(folder / "pa_start_forced.txt", {"time": t, "v(en)": 1.2 + 0 * t, "i(vpa)": -running + 0 * t})
 
 
 def test_pa_start_time(tmp_path, capsys):
@@ -143,6 +144,23 @@ def test_pa_start_time(tmp_path, capsys):
     found = figures(capsys)
     assert found["start_ns"] == pytest.approx(10 + 50 * np.log(10), abs=0.2)
     assert found["ibias_final_ua"] == pytest.approx(1000, rel=1e-3)
+    assert found["ibias_running_ua"] == pytest.approx(1000, rel=1e-6)
+
+
+def test_pa_start_stuck_at_zero_reads_as_the_whole_run(tmp_path, capsys):
+    # The reference never leaves the zero-current state: its own final current must not be the target
+    start_case(tmp_path, final=1e-7)
+    post.pa_start(tmp_path)
+    captured = capsys.readouterr()
+    assert "never reaches" in captured.err
+    assert float(captured.out.split("start_ns = ")[1]) == pytest.approx(900, abs=0.1)
+
+
+def test_pa_start_against_the_running_current(tmp_path, capsys):
+    # Settles at 80% of the running current, so it never passes 90% of it
+    start_case(tmp_path, final=0.8e-3)
+    post.pa_start(tmp_path)
+    assert figures(capsys)["start_ns"] == pytest.approx(900, abs=0.1)
 
 
 def carrier(t, hertz, amplitude):
