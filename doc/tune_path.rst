@@ -115,3 +115,43 @@ Checks
 - The sub-carrier's comparator, park and string at VTUNE from 0.15 to 0.45 V at every corner.
 - The drawn core gains the converter, with the followers, the master and the floor resistor beside
   the starving NMOS they bias.
+
+Revision after review
+---------------------
+
+The converter above was reviewed before any of it was built (design review table, cases U1 to
+U12), and it cannot close the corners. Its current changes only 1.2 to 1.4 times between the ss top
+and the ff bottom of the range, against the 1.74 times that coverage needs, because the two
+gate-source drops differ by about 0.18 V at their working currents and the rppd corner alone costs
+1.2 times. Its 5 uA sources also cannot feed the master, and bias_gen driven from the master's gate
+barely tunes VBP. The plan is revised as follows, and the revised converter is built and reviewed
+by its runs before it replaces the direct drive.
+
+- The converter forces VCTRL across R with no threshold in the path. VCTRL and the feedback node
+  each pass through a matched NMOS source follower, and a PMOS-input amplifier compares the two
+  shifted levels, so the followers' gate-source drops cancel to their mismatch and the pair works
+  near VSS at every corner. The amplifier drives the master, whose source current through R to VSS
+  is then VCTRL / R.
+- The stated VTUNE range becomes 0.20 to 0.75 V. With no offset the current ratio between the ss
+  top and the ff bottom is 3.75 divided by the rppd corner, about 3, against the 1.74 needed. The
+  VCO gain at 3.25 GHz is then about 6.5 GHz/V at ss and 11 GHz/V at ff, so the plan's 1.5 to
+  6 GHz/V target is replaced by the arithmetic of coverage.
+- The master and every ring starving NMOS have one length, with source degeneration of about 0.1 V
+  to cut the mirror's mismatch about three times. The 0.13 um starving devices and the EN-gated
+  bleeds are removed. The master runs at about 1/100 of the ring's current.
+- The choked complementary bias stays. Its NMOS is a degenerated copy of the master, so its
+  current follows the master's and VBP follows VDD minus the master's gate voltage, which now
+  moves by the degeneration drop as well as by VGS.
+- The amplifier's tail and the followers' currents come from a resistor-fed mirror on VDDB. The
+  converter's current does not depend on them, so the supply dependence does not reach the
+  carrier, and no self-biased reference is added.
+- The converter is a feedback loop, so its stability is shown by a bench of its own (phase margin
+  from an AC run of the opened loop at every corner). The figure is printed, and a locked row for
+  it is asked for.
+- With the higher gain, the park and the running mean of the triangle must hold VCTRL within 2 mV
+  of VTUNE at ff_hot, and the trim is placed on the measured gain of every corner, which puts the
+  whole window about half as wide as today's codes.
+- The window rule at the last code is replaced by the rule at the code that trim picks at each
+  corner, with a margin, and tx_wake's upset stays half the last code's window.
+- The supply current of bias_gen counts the converter, the followers and the master, and stays
+  under the 8% of the ring's current (about 3% planned).
