@@ -235,16 +235,14 @@ def start_time(columns, running, least_run=LEAST_START_RUN):
 
 
 def pa_start(folder):
-    columns = waves.read(folder / "pa_start.txt", ["v(en)", "i(vpa)"])
-    forced = waves.read(folder / "pa_start_forced.txt", ["v(en)", "i(vpa)"])
-    tail = forced["time"] >= 0.9 * forced["time"][-1]
-    running = float(np.mean(np.abs(forced["i(vpa)"][tail])))
+    columns = waves.read(folder / "pa_start.txt", ["v(en)", "i(vpa)", "i(vpb)"])
+    tail = columns["time"] >= 0.9 * columns["time"][-1]
+    running = float(np.mean(np.abs(columns["i(vpb)"][tail])))
     if running <= 0:
         raise WaveformError("the PA draws no current at the end of the run from its running state")
     seconds, started = start_time(columns, running)
-    final = columns["time"] >= 0.9 * columns["time"][-1]
     report("ibias_running_ua", running * 1e6)
-    report("ibias_final_ua", float(np.mean(np.abs(columns["i(vpa)"][final]))) * 1e6)
+    report("ibias_final_ua", float(np.mean(np.abs(columns["i(vpa)"][tail]))) * 1e6)
     if not started:
         print("note: pa_start: the current never reaches 90% of the running current, so start_ns is the "
               "run's length after the edge", file=sys.stderr)

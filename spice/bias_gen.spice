@@ -21,8 +21,4 @@ XPKICK enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1           ; swings the ki
 XNKICK enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCKICK VBP enb cap_cmim w=9u l=9u                                ; 120 fF against about 0.3 pF on VBP
 
-* WIRE LOAD
-XW1 VBP VSS cparasitic c=3f                                      ; runs past all three stages
-XW2 enb VSS cparasitic c=1f
-
 .ends bias_gen

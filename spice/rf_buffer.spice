@@ -8,9 +8,4 @@ XN2 mid2 mid1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XP3 OUT mid2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; near-rail swing into the PA input at 5 GHz
 XN3 OUT mid2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* WIRE LOADS
-XW1 mid1 VSS cparasitic c=1f
-XW2 mid2 VSS cparasitic c=1f
-XW3 OUT VSS cparasitic c=3f
-
 .ends rf_buffer

@@ -33,10 +33,4 @@ XNB3 bottom3 EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XPUP OUT EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1         ; node driving the buffer high
 XNDN out2 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1       ; node before it low
 
-* WIRE LOADS
-XW1 out1 VSS cparasitic c=2f
-XW2 out2 VSS cparasitic c=2f
-XW3 OUT VSS cparasitic c=2f
-XW4 enb VSS cparasitic c=1f
-
 .ends ring_vco

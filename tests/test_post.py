@@ -134,8 +134,7 @@ def start_case(folder, edge=100e-9, tau=50e-9, delay=10e-9, final=1e-3, running=
     t = np.linspace(0, 1e-6, 20001)
     en = 1.2 * (t > edge)
     current = -final * (1 - np.exp(-(t - edge - delay).clip(0) / tau))
-    write_waves(folder / "pa_start.txt", {"time": t, "v(en)": en, "i(vpa)": current})
-    write_waves(folder / "pa_start_forced.txt", {"time": t, "v(en)": 1.2 + 0 * t, "i(vpa)": -running + 0 * t})
+    write_waves(folder / "pa_start.txt", {"time": t, "v(en)": en, "i(vpa)": current, "i(vpb)": -running + 0 * t})
 
 
 def test_pa_start_time(tmp_path, capsys):
