@@ -2,9 +2,10 @@ VENV := .venv
 BIN := $(abspath $(VENV))/bin
 CONFIG := signoff/lofsweep.toml
 PDK_ROOT ?= /opt/pdk
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_pa_hv ff_hot_pa_lv ss_cold_bcs ff_hot_wcs
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 
-.PHONY: venv test signoff check sim-tt figures layout clean
+.PHONY: venv test signoff check sim-tt figures layout crossings long-burst clean
 
 venv: $(VENV)/.installed
 
@@ -30,6 +31,19 @@ check: test signoff
 # THE WHOLE TRANSMITTER AT TYPICAL
 sim-tt: venv
 	$(SIGNOFF) sim $(CONFIG) tx_main --corner tt --out build/sim-tt
+
+# CROSSINGS OUTSIDE CI, EACH BLOCK'S SHORTEST BENCH, THEN THE LAST CODE AT SS_COLD
+crossings: venv
+	for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim benches/crossings.toml vco_tune pa_start pa_stab sc_start sc_park pd_leak \
+	        --corner $$corner --samples 0 --out build/crossings/$$corner; \
+	done
+	$(SIGNOFF) sim benches/crossings.toml deviation --corner ss_cold --samples 0 --out build/crossings/ss_cold
+	$(BIN)/python -m lofsweep.crossings build/crossings > doc/crossings.rst
+
+# 100 US BURST AT FF_HOT, OUTSIDE CI
+long-burst: venv
+	$(SIGNOFF) sim benches/crossings.toml sc_long --corner ff_hot --samples 0 --out build/long-burst
 
 # DATASHEET FIGURES
 figures: venv

@@ -16,23 +16,31 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "bias_transfer.sp"
 WORK = ROOT / "build" / "bias_transfer"
 FIGURE = ROOT / "doc" / "bias_transfer.png"
-VDD = 1.2
+CORNERS = {"tt": ("tt", "typ", 1.2, 27), "ss_cold": ("ss", "wcs", 1.08, -20), "ff_hot": ("ff", "bcs", 1.32, 85)}
+RANGE_BOTTOM = 0.25
+RANGE_TOP_BELOW_VDD = 0.15
 
 
-def simulate(work=WORK):
-    """Run the deck in the work folder beside a copy of the kit's start-up file."""
-    work.mkdir(parents=True, exist_ok=True)
+def simulate(corner, work=WORK):
+    """Run the deck at one corner in its own folder beside a copy of the kit's start-up file."""
+    process, passive, vdd, temp = CORNERS[corner]
+    folder = work / corner
+    folder.mkdir(parents=True, exist_ok=True)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, work / ".spiceinit")
-    with open(work / ".spiceinit", "a") as handle:
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
         handle.write("set num_threads=1\n")
+    header = (f"bias_transfer at {corner}\n.lib cornerMOSlv.lib mos_{process}\n.lib cornerCAP.lib cap_{passive}\n"
+              f".lib cornerRES.lib res_{passive}\n.temp {temp}\n.param vdd={vdd}\n")
+    body = DECK.read_text().replace("../spice/", f"{ROOT}/spice/")
+    (folder / "bias_transfer.sp").write_text(header + body)
     env = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=work, env=env, capture_output=True, text=True)
-    (work / "bias_transfer.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (work / "bias_transfer.txt").exists():
-        raise RuntimeError(f"ngspice failed, see {work / 'bias_transfer.log'}")
-    return work / "bias_transfer.txt"
+    result = subprocess.run(["ngspice", "-b", "bias_transfer.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    (folder / "bias_transfer.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / "bias_transfer.txt").exists():
+        raise RuntimeError(f"ngspice failed, see {folder / 'bias_transfer.log'}")
+    return folder / "bias_transfer.txt"
 
 
 def load(path):
@@ -42,30 +50,31 @@ def load(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def draw(columns, path=FIGURE):
-    vctrl = columns["v-sweep"]
+def draw(runs, path=FIGURE):
+    """VBP against VCTRL at each corner, and the supply current of the choked and the replica bias."""
     fig, (left, right) = plt.subplots(1, 2, figsize=(7, 4.5), dpi=100)
-
-    left.plot(vctrl, columns["v(vbp)"], label="choked bias_gen")
-    left.plot(vctrl, columns["v(vbp_classic)"], label="two-transistor replica")
-    left.plot(vctrl, VDD - vctrl, "k:", linewidth=1, label="VDD - VCTRL")
-    left.axvspan(0.40, 0.93, color="0.9", zorder=0)
+    for corner, columns in runs.items():
+        vctrl, vdd = columns["v-sweep"], CORNERS[corner][2]
+        line, = left.plot(vctrl, columns["v(vbp)"], label=f"choked, {corner}")
+        left.plot(vctrl, vdd - vctrl, ":", color=line.get_color(), linewidth=1)
+        left.axvspan(RANGE_BOTTOM, vdd - RANGE_TOP_BELOW_VDD, color=line.get_color(), alpha=0.06, zorder=0)
+        right.semilogy(vctrl, np.maximum(columns["i_choked"], 1e-12) * 1e6, color=line.get_color(),
+                       label=f"choked, {corner}")
+    typical = runs["tt"]
+    left.plot(typical["v-sweep"], typical["v(vbp_classic)"], "k--", linewidth=1, label="replica, tt")
+    right.semilogy(typical["v-sweep"], np.maximum(typical["i_classic"], 1e-12) * 1e6, "k--", linewidth=1,
+                   label="replica, tt")
     left.set_xlabel("VCTRL (V)")
     left.set_ylabel("VBP (V)")
-    left.set_xlim(0, VDD)
-    left.set_ylim(0, VDD + 0.05)
-    left.legend(fontsize=8, loc="lower left")
-
-    right.semilogy(vctrl, np.maximum(columns["i_choked"], 1e-12) * 1e6, label="choked bias_gen")
-    right.semilogy(vctrl, np.maximum(columns["i_classic"], 1e-12) * 1e6, label="two-transistor replica")
-    right.axvspan(0.40, 0.93, color="0.9", zorder=0)
+    left.set_xlim(0, 1.32)
+    left.set_ylim(0, 1.37)
+    left.legend(fontsize=7, loc="lower left")
     right.set_xlabel("VCTRL (V)")
-    right.set_ylabel("supply current (uA)")
-    right.set_xlim(0, VDD)
+    right.set_ylabel("bias supply current (uA)")
+    right.set_xlim(0, 1.32)
     right.set_ylim(1e-3, 1e4)
-    right.legend(fontsize=8, loc="upper left")
-
-    fig.suptitle("Bias transfer at tt, 1.2 V, 27 C (window shaded)", fontsize=10)
+    right.legend(fontsize=7, loc="upper left")
+    fig.suptitle("Bias transfer, schematic DC sweeps (dotted: VDD - VCTRL, shaded: VTUNE range)", fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path)
@@ -81,11 +90,11 @@ def currents_at(columns, vctrl):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    columns = load(simulate())
-    print(f"figure: {draw(columns)}")
+    runs = {corner: load(simulate(corner)) for corner in CORNERS}
+    print(f"figure: {draw(runs)}")
     for text in argv:
-        choked, classic = currents_at(columns, float(text))
-        print(f"VCTRL = {float(text):.3f} V: choked {choked * 1e6:.2f} uA, replica {classic * 1e6:.1f} uA")
+        choked, classic = currents_at(runs["tt"], float(text))
+        print(f"VCTRL = {float(text):.3f} V at tt: choked {choked * 1e6:.2f} uA, replica {classic * 1e6:.1f} uA")
     return 0
 
 
