@@ -35,7 +35,7 @@ sim-tt: venv
 # CROSSINGS OUTSIDE CI, EACH BLOCK'S SHORTEST BENCH, THEN THE LAST CODE AT SS_COLD
 crossings: venv
 	for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim benches/crossings.toml vco_tune pa_start pa_stab sc_start sc_park pd_leak \
+	    $(SIGNOFF) sim benches/crossings.toml vco_tune pa_start pa_stab sc_start sc_park sc_trim_change pd_leak \
 	        --corner $$corner --samples 0 --out build/crossings/$$corner; \
 	done
 	$(SIGNOFF) sim benches/crossings.toml deviation --corner ss_cold --samples 0 --out build/crossings/ss_cold

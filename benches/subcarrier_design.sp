@@ -45,6 +45,7 @@ end
 print ipd_worst
 
 * WINDOW AT EACH CODE, RUNNING WITH DATA AT 0
+* The string starts when the park opens, up to 400 ns after EN at ss_hot.
 alterparam en_v = 1
 alterparam vtune_v = 0.65
 alterparam data_v = 0
@@ -56,9 +57,9 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam trim1 = $&b1
   alterparam trim0 = $&b0
   reset
-  tran 1n 200n
-  meas tran vhi find v(xsc.vhi) at=200n
-  meas tran vlo find v(xsc.vlo) at=200n
+  tran 1n 700n
+  meas tran vhi find v(xsc.vhi) at=700n
+  meas tran vlo find v(xsc.vlo) at=700n
   let vw = vhi - vlo
   echo "window_code$code = $&vw"
   destroy

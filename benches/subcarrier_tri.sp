@@ -23,8 +23,11 @@ Renvco envcox envco 1k
 Xvco vdd vdd vdd 0 envco vctrl out vco_core
 
 * RUN
-* The step is held to 0.3 ns. With 1 ns steps a comparator decision now and
-* then stops ngspice with "timestep too small" under method=gear reltol=1e-4.
+* Gear with reltol 1e-4, the step held to 0.3 ns and 10 Tohm shunts on every
+* node. Without any one of them a comparator decision now and then stops
+* ngspice with "timestep too small" (on DATA with gear alone). The shunts move
+* the comparator inputs by under 0.1 mV in 100 us.
+.option method=gear reltol=1e-4 rshunt=1e13
 .csparam tstop_run={tstop}
 .control
 set wr_singlescale

@@ -11,7 +11,8 @@ CONFIG = ROOT / "benches" / "crossings.toml"
 LIMITS = ROOT / "signoff" / "lofsweep.limits.toml"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*(?:at=.*)?$", re.I | re.M)
 EXTRA = {"vco_tune": ["f_top_ghz", "vctrl_3g25_v", "kvco_ghz_per_v"], "sc_park": ["park_err_mv"],
-         "pd_leak": [], "pa_start": [], "pa_stab": [], "sc_start": []}
+         "sc_trim_change": ["pp1_mv", "pp2_mv", "turns2"], "pd_leak": [], "pa_start": [], "pa_stab": [],
+         "sc_start": []}
 
 
 def figures(folder):

@@ -11,7 +11,7 @@ LAST_CODE = 7
 DATA_STEP = 0.1
 REFERENCE = {"ten": 20e-9, "tstop": 420e-9}
 UPSET = {"ten": 200e-9, "tstop": 730e-9}
-SWEPT = {"ten": 200e-9, "tstop": 850e-9}
+SWEPT = {"ten": 200e-9, "tstop": 920e-9}
 
 
 def data_level(setting, tune):

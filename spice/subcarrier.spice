@@ -11,6 +11,16 @@ XMP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2     ; 2x for equal edges
 XW1 Y VSS cparasitic c=3f
 .ends sc_invx
 
+.subckt sc_invw A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1     ; weak keeper, loses to any gate
+XMP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1     ; weak keeper, loses to any gate
+.ends sc_invw
+
+.subckt sc_invd A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1      ; long, slow delay stage
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=2u ng=1      ; long, slow delay stage
+.ends sc_invd
+
 .subckt sc_nor2 A B Y VDD VSS
 XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum logic
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum logic
@@ -19,6 +29,15 @@ XMPB Y B M VDD sg13_lv_pmos w=1.2u l=0.13u ng=1    ; 4x for the series stack
 XW1 Y VSS cparasitic c=1f
 XW2 M VSS cparasitic c=0.5f
 .ends sc_nor2
+
+.subckt sc_nand2 A B Y VDD VSS
+XMNA Y A M1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; 2x for the series stack
+XMNB M1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 2x for the series stack
+XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  ; one pull-up on, as sc_inv
+XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1  ; one pull-up on, as sc_inv
+XW1 Y VSS cparasitic c=1f
+XW2 M1 VSS cparasitic c=0.3f
+.ends sc_nand2
 
 * Transmission gate, on when GN is high and GP is low
 .subckt sc_tg A B GN GP VDD VSS
@@ -34,35 +53,47 @@ XMP A GP B VDD sg13_lv_pmos w=1.5u l=0.13u ng=1    ; conducts at mid-rail, 1.08 
 .ends sc_tgw
 
 * ENABLE SEQUENCING
-* ENB and EN2 follow the pin. ENK kicks the comparator inputs once their reset
-* switches are open. PK and RUNP open the park switches about 25 ns after EN
-* rises, when the kick has settled, and RST frees the state about 65 ns after
-* EN, when the reference and the string have settled. All return at once when
-* EN falls.
-.subckt sc_seq VDD VSS EN ENB EN2 ENK PK RUNP RST
+* ENB and EN2 follow the pin and start the reference. AZ holds the comparator
+* in auto-zero until the reference and the comparator bias have settled, about
+* 160 ns after EN rises at tt (130 ns at ff_hot, 215 ns at ss_cold, 300 ns at
+* ss_hot). PK and RUNP open the park switches 25 to 50 ns after AZ falls, and
+* RST frees the state 30 to 55 ns after that, once the string has settled.
+* Each delay starts from the one before, so the order holds at every corner.
+* All return at once when EN falls.
+.subckt sc_seq VDD VSS EN ENB EN2 AZ PK RUNP RST
 XI1 EN ENB VDD VSS sc_invx
 XI2 ENB EN2 VDD VSS sc_invx
 XI3 EN2 K1 VDD VSS sc_inv
-XI4 K1 ENK VDD VSS sc_invx
-XI5 ENK K2 VDD VSS sc_inv
-XMKP K3 K2 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1   ; starved, 25 ns park release
-XMKN K3 K2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast return when EN falls
-XCK3 K3 VSS cap_cmim w=5.2u l=5.2u                  ; 40 fF
-XI7 K3 PK VDD VSS sc_invx
-XI8 PK RUNP VDD VSS sc_invx
 
-XMDN DL EN2 VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 ; starved, 65 ns state release
-XMDP DL EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; fast return when EN falls
-XCDL DL VSS cap_cmim w=11u l=11u                    ; 180 fF, a MOS cap here leaks in park
+* auto-zero release
+XMKP K3 K1 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1   ; starved, sets the auto-zero time
+XMKN K3 K1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast return when EN falls
+XCK3 K3 VSS cap_cmim w=15.3u l=15.3u                ; 350 fF
+XI4 K3 AZ VDD VSS sc_invx
+
+* park release
+XMQP K5 AZ VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1   ; starved, 25 ns after AZ at tt
+XMQN K5 AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast return when EN falls
+XCK5 K5 VSS cap_cmim w=4.5u l=4.5u                  ; 30 fF
+XI5 K5 PK VDD VSS sc_invx
+XI6 PK RUNP VDD VSS sc_invx
+
+* state release
+XMDN DL RUNP VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 ; starved, 30 ns after PK at tt
+XMDP DL RUNP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; fast return when EN falls
+XCDL DL VSS cap_cmim w=7.3u l=7.3u                   ; 80 fF, a MOS cap here leaks in park
 XI9 DL D2 VDD VSS sc_inv
 XI10 D2 RST VDD VSS sc_inv
+
 XW1 DL VSS cparasitic c=1f
 XW2 ENB VSS cparasitic c=5f
 XW3 EN2 VSS cparasitic c=5f
 XW4 K3 VSS cparasitic c=1f
-XW5 ENK VSS cparasitic c=3f
+XW5 AZ VSS cparasitic c=2f
 XW6 PK VSS cparasitic c=5f
 XW7 RUNP VSS cparasitic c=5f
+XW8 K1 VSS cparasitic c=1f
+XW9 K5 VSS cparasitic c=1f
 .ends sc_seq
 
 * PTAT REFERENCE
@@ -118,14 +149,17 @@ XTN NX ND TRIM1 TRIM1B VDD VSS sc_tg
 XNXD NX TRIM1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; pull only
 
 * string, trim2 segments next to the centre so both shorts sit at VTUNE
-XRUA VHI HB VSS rppd w=0.5u l=97.6u b=0              ; 50 kohm, code 0 window 0.12 V
-XRUB HB VTUNE VSS rppd w=0.5u l=107u b=0             ; 55 kohm, trim2 step
-XRDB VTUNE LB VSS rppd w=0.5u l=107u b=0             ; 55 kohm, trim2 step
-XRDA LB VLO VSS rppd w=0.5u l=97.6u b=0              ; 50 kohm, code 0 window 0.12 V
-XSUN HB TRIM2B VTUNE VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; Ron well under RUB
-XSUP HB TRIM2 VTUNE VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; Ron well under RUB
-XSDN LB TRIM2B VTUNE VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; Ron well under RDB
-XSDP LB TRIM2 VTUNE VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; Ron well under RDB
+* The four lengths set the absolute window at every code. Scale them together
+* to move the whole trim span, since the code ratios depend only on their
+* proportions.
+XRUA VHI HB VSS rppd w=0.5u l=72.2u b=0              ; 37 kohm, code 0 window 0.09 V
+XRUB HB VTUNE VSS rppd w=0.5u l=74.3u b=0            ; 38 kohm, trim2 step
+XRDB VTUNE LB VSS rppd w=0.5u l=74.3u b=0            ; 38 kohm, trim2 step
+XRDA LB VLO VSS rppd w=0.5u l=72.2u b=0              ; 37 kohm, code 0 window 0.09 V
+XSUN HB TRIM2B VTUNE VSS sg13_lv_nmos w=12u l=0.13u ng=3 ; trim2 ratio within 2% over the corners
+XSUP HB TRIM2 VTUNE VDD sg13_lv_pmos w=24u l=0.13u ng=6 ; trim2 ratio within 2% over the corners
+XSDN LB TRIM2B VTUNE VSS sg13_lv_nmos w=12u l=0.13u ng=3 ; as XSUN
+XSDP LB TRIM2 VTUNE VDD sg13_lv_pmos w=24u l=0.13u ng=6 ; as XSUP
 XW1 VHI VSS cparasitic c=3f
 XW2 VLO VSS cparasitic c=3f
 XW3 ND VSS cparasitic c=2f
@@ -191,7 +225,7 @@ XW9 BP VSS cparasitic c=1f
 * Both sides swap with the state, so the comparator offset and any mismatch
 * between the string currents cancel in the running mean, and INT always
 * joins a plate that already sits near its own voltage.
-.subckt sc_comp VDD VSS EN2 ENB ENK RST QQ QB VN INT VHI VLO VTUNE P
+.subckt sc_comp VDD VSS EN2 AZ RST QQ QB VN INT VHI VLO VTUNE P
 * A side
 XTA0U PA0 INT QB QQ VDD VSS sc_tgw
 XTA0D PA0 VLO QQ QB VDD VSS sc_tgw
@@ -216,11 +250,19 @@ XCB2 PB0 GB cap_cmim w=4.08u l=4.08u                ; unit plate
 XCB3 PB3 GB cap_cmim w=4.08u l=4.08u                ; unit plate
 XCB4 PB4 GB cap_cmim w=4.08u l=4.08u                ; unit plate
 
-* input bias: reset to VSS in park, kicked to about VDD/4 on enable
-XCKA GA ENK cap_cmim w=4.58u l=4.58u                ; 31 fF, sets the kick
-XCKB GB ENK cap_cmim w=4.58u l=4.58u                ; 31 fF, sets the kick
-XRA GA ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; long L, low leakage while floating
-XRB GB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  ; long L, low leakage while floating
+* auto-zero
+* While AZ is high, GA is tied to the drain of its own input device and GB to
+* the single-ended output O3, which closes one loop through all three stages,
+* so the plates store their whole offset. O3 swings to VSS while running, so
+* GB reaches it through two switches whose middle node is held at D1P when AZ
+* is low. Every open switch then sits between nodes near 0.4 V with its gate at
+* VSS, which keeps the leakage at ff_hot orders below that of a switch to VSS.
+XIAZ AZ AZB VDD VSS sc_inv
+XRA GA AZ D1N VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 ; small, matched charge injection
+XRB GB AZ GM VSS sg13_lv_nmos w=0.15u l=0.25u ng=1  ; small, matched charge injection
+XRM GM AZ O3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   ; isolates GM from O3
+XRH GM AZB D1P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds GM near GB while running
+XW14 GM VSS cparasitic c=0.5f
 
 * own bias rail, so decisions do not kick the reference core
 XBC1 VPC VN VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1  ; about 1 uA, VPC close to VP
@@ -271,37 +313,54 @@ XW13 SB VSS cparasitic c=3f
 .ends sc_comp
 
 * STATE
-* Toggles on every rising P. RST holds QQ low (charging).
+* Master-slave toggle on two non-overlapping phases, PM (master open) and PS
+* (slave open), about 1 ns apart. Each latch is a transmission gate into a node
+* held by a weak keeper, and the keeper always loses, so no clocked devices
+* fight. The gap is kept well above the 0.3 ns time step of the benches, so
+* the order of the phases holds in simulation as on silicon. RST holds QQ low
+* (charging).
 .subckt sc_tff VDD VSS P RST QQ QB
-XICK P PB VDD VSS sc_inv
-XT1 C A PB P VDD VSS sc_tg
-XIM A BM VDD VSS sc_inv
-XIMF BM AF VDD VSS sc_inv
-XT2 AF A P PB VDD VSS sc_tg
-XT3 BM C P PB VDD VSS sc_tg
-XNS C RST Q VDD VSS sc_nor2
-XISF Q CF VDD VSS sc_inv
-XT4 CF C PB P VDD VSS sc_tg
+* phases
+XID1 P PD1 VDD VSS sc_invd
+XCD1 PD1 VSS cap_cmim w=3.65u l=3.65u                ; 20 fF, sets the 1 ns gap
+XID2 PD1 PD VDD VSS sc_inv
+XNS P PD PSN VDD VSS sc_nand2
+XIS PSN PS VDD VSS sc_inv
+XNM P PD PM VDD VSS sc_nor2
+XIM PM PMN VDD VSS sc_inv
+
+* master, takes Q while PM is high
+XTM XM Q PM PMN VDD VSS sc_tg
+XIM1 XM MB VDD VSS sc_inv
+XKM MB XM VDD VSS sc_invw
+XIM2 MB M2 VDD VSS sc_inv
+
+* slave, takes the master while PS is high
+XTS XS M2 PS PSN VDD VSS sc_tg
+XNQ XS RST Q VDD VSS sc_nor2
+XKS Q XS VDD VSS sc_invw
+
 XIB1 Q QB VDD VSS sc_invx
 XIB2 QB QQ VDD VSS sc_invx
-XW1 A VSS cparasitic c=1f
-XW2 C VSS cparasitic c=1f
-XW3 BM VSS cparasitic c=0.5f
-XW4 AF VSS cparasitic c=0.5f
+XW1 XM VSS cparasitic c=1f
+XW2 XS VSS cparasitic c=1f
+XW3 PS VSS cparasitic c=1f
+XW4 PM VSS cparasitic c=1f
 XW5 Q VSS cparasitic c=1f
-XW6 CF VSS cparasitic c=0.5f
+XW6 MB VSS cparasitic c=0.5f
+XW7 M2 VSS cparasitic c=0.5f
 .ends sc_tff
 
 * TOP
 .subckt subcarrier VDD VSS EN DATA TRIM2 TRIM1 TRIM0 VTUNE VCTRL
-XSEQ VDD VSS EN ENB EN2 ENK PK RUNP RST sc_seq
+XSEQ VDD VSS EN ENB EN2 AZ PK RUNP RST sc_seq
 XIT1 TRIM1 TRIM1B VDD VSS sc_inv
 XIT2 TRIM2 TRIM2B VDD VSS sc_inv
 
 XREF VDD VSS EN2 ENB TRIM0 VP VN sc_ref
 XSTR VDD VSS VP PK RUNP VTUNE VHI VLO TRIM1 TRIM1B TRIM2 TRIM2B sc_string
 XPMP VDD VSS EN2 ENB VP VN DATA QQ QB INT sc_pump
-XCMP VDD VSS EN2 ENB ENK RST QQ QB VN INT VHI VLO VTUNE P sc_comp
+XCMP VDD VSS EN2 AZ RST QQ QB VN INT VHI VLO VTUNE P sc_comp
 XTFF VDD VSS P RST QQ QB sc_tff
 
 * The pump drives C_int through RZ, and the comparator watches the pump side.
@@ -313,16 +372,18 @@ XCC VCTRL TRI cap_cmim w=57.7u l=57.7u              ; Cc, 5 pF, top plate on VCT
 XRB VCTRL VTUNE VSS rhigh w=0.5u l=761u b=0         ; Rb, 2.25 Mohm, 14 kHz with Cc
 
 * park switches
-XPIN TRI PK VTUNE VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; empties Cc within the 200 ns off-time
-XPIP TRI RUNP VTUNE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; empties Cc within the 200 ns off-time
-XPVN VCTRL PK VTUNE VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; as XPIN
-XPVP VCTRL RUNP VTUNE VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; as XPIP
-XPXN INT PK VTUNE VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; keeps the kick charge out of TRI
-XPXP INT RUNP VTUNE VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; keeps the kick charge out of TRI
-XPHN VHI PK VTUNE VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; holds the plates while the kick settles
-XPHP VHI RUNP VTUNE VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the plates while the kick settles
-XPLN VLO PK VTUNE VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; holds the plates while the kick settles
-XPLP VLO RUNP VTUNE VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the plates while the kick settles
+* Cc empties through XPV and XPI in series, so both are wide enough to settle
+* VCTRL within 3 mV in the 200 ns off-time where the gates are weakest.
+XPIN TRI PK VTUNE VSS sg13_lv_nmos w=16u l=0.13u ng=4   ; 3 kohm at mid-rail, 1.08 V, -20 C
+XPIP TRI RUNP VTUNE VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; 3 kohm at mid-rail, 1.08 V, -20 C
+XPVN VCTRL PK VTUNE VSS sg13_lv_nmos w=16u l=0.13u ng=4 ; as XPIN
+XPVP VCTRL RUNP VTUNE VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; as XPIP
+XPXN INT PK VTUNE VSS sg13_lv_nmos w=4u l=0.13u ng=2   ; holds INT at VTUNE through the auto-zero
+XPXP INT RUNP VTUNE VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; holds INT at VTUNE through the auto-zero
+XPHN VHI PK VTUNE VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; holds the plates through the auto-zero
+XPHP VHI RUNP VTUNE VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the plates through the auto-zero
+XPLN VLO PK VTUNE VSS sg13_lv_nmos w=1u l=0.13u ng=1   ; holds the plates through the auto-zero
+XPLP VLO RUNP VTUNE VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the plates through the auto-zero
 
 XW1 INT VSS cparasitic c=3f
 XW2 TRI VSS cparasitic c=5f
