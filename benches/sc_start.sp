@@ -27,9 +27,18 @@ save @n.xsc.xref.xmn1.nsg13_lv_nmos[ids] vctrl
 tran 0.1n 2.3u 0 0.3n
 let iref = @n.xsc.xref.xmn1.nsg13_lv_nmos[ids]
 meas tran iref_final avg iref from=2.2u to=2.3u
-let i90 = 0.9 * iref_final
-meas tran t90 when iref=i90 rise=1 from=300n
-let start_ns = (t90 - 300n) * 1e9
 let iref_final_ua = iref_final * 1e6
+
+* A reference still in its zero-current state must not pass on its own final
+* current. Below 0.3 uA, under half the least running current over the
+* corners (0.73 uA at ss_cold), start_ns is the run's 2000 ns after the edge.
+if iref_final < 0.3e-6
+  echo "note: the reference never leaves its zero-current state"
+  let start_ns = 2000
+else
+  let i90 = 0.9 * iref_final
+  meas tran t90 when iref=i90 rise=1 from=300n
+  let start_ns = (t90 - 300n) * 1e9
+end
 print start_ns iref_final_ua
 .endc

@@ -24,6 +24,18 @@ Output stage
   buffer does.
 - **The start-up pull-up trades current for speed.** Halving its current to about 1 uA (5 um to
   10 um long) stretched the start at ss_cold from 94 to 104 ns, still well inside the 500 ns row.
+- **The output power spread 2.9 dB over the corners.** Driven rail to rail by the buffer, the
+  common-source stage works in large signal, so its constant-gm bias does not hold its output
+  (pa_drive design deck: -11.3 dBm at tt against -14.2 dBm at ss_hot with the 12 um stage). A
+  smaller input coupling cap left the spread at 2.7 dB. The stage is now 9 um, which gives
+  -12.4 dBm at tt and -15.3 dBm at ss_hot. The -14 dBm aimed at for tt would leave ss_hot near
+  -17 dBm, under the sweep's 1 dB edge loss, so it is not met.
+- **pa_start passed a reference that never started.** The bench measured 90% of the current at the
+  end of its own run, so a reference stuck at zero current read 0 ns. It now runs a second copy of
+  the stage preset near its running point and times the first copy against that copy's current. A
+  preset by ``alterparam`` and ``reset`` did not reach the ``.ic`` values, and ``uic`` ignored them
+  on the subcircuit nodes, so the copy is a second instance in the same run, with an operating
+  point.
 - **ngspice's max() clashes with the start-up file.** signoff's start-up file defines a two-argument
   ``max``, so a ``.control`` block must use ``vecmax()``.
 
@@ -77,9 +89,49 @@ VCO core
 - **Scratch sweeps with a simplified load read 5 to 10% fast.** This misplaced the 3.25 GHz point
   (7.7 GHz/V in the bench against 6.9 GHz/V predicted). Every sweep since loads the core with the
   real buffer and PA.
+- **The direct drive could not reach every corner.** With VCTRL on the starving NMOS the carrier
+  follows the NMOS threshold, 0.31 V at ff_hot against 0.52 V at ss_cold. Eight sizings were tried
+  over a VTUNE range of 0.25 V to VDD_OSC less 0.15 V:
+
+  - a second choke PMOS below VBP stuck VBP at 0.52 V at ss_cold and topped the carrier at 1.9 GHz;
+  - two diode PMOS above VBP doubled the drop, and VBP fell to 0 V mid-range;
+  - 20 um NMOS and 62 um PMOS starving devices reached the ss top, but at ff_hot the ring fell into
+    a small-swing mode near 4.5 GHz, set by the starving current instead of the load;
+  - a 20 um starving PMOS cured that mode but left ss_cold at 3.15 GHz at 0.73 V;
+  - 300 to 600 ohm of source degeneration cut ss_cold's top from 3.72 to 3.30 GHz;
+  - VBP held at 0 V with only an NMOS floor stopped the ring at low VCTRL;
+  - a threshold-referenced rppd floor gave 1.13 GHz at ss_cold against 3.53 GHz at ff_hot;
+  - the top PMOS back in the shared-gate stack met both ss corners (3.83 and 3.86 GHz) but left
+    ff_hot at 3.57 GHz at the bottom and 9.4 GHz/V at tt.
+
+  The gain spread was four times or more against the trim's 3.3 times. The tune path is being
+  replaced by a threshold-free converter, and the rows stay open until it is built.
+- **The first converter plan did not survive its review.** A PMOS follower into an NMOS diode
+  cancels the thresholds only at equal currents, and in use its current changed 1.2 to 1.4 times
+  between the ss top and the ff bottom against the 1.74 times needed. The revision forces VCTRL
+  across R with an amplifier.
 - **A width written as ``w={expr}u`` is in metres.** ngspice drops the unit after a brace
   expression, which gave -15 A and an 8 m capacitor in a scratch deck. Widths are written as
   ``w={expr*1e-6}``.
+
+Drawn core
+----------
+
+- **The first floorplan loaded the ring nodes too heavily.** Flat starving PMOS in 18 um columns and
+  Metal4 tracks 0.45 um apart gave 17 to 27 fF a node and 11.8 fF between neighbours, and the
+  extracted core lost 8% at tt. The starving PMOS now stand upright, the tracks are 1.5 um apart
+  with grounded shields, and the pull devices and the buffer sit beside the last stage.
+- **NBL.a on the choke islands and the VDDF well.** A well of 3 um or more grows nBuLay that leaves a
+  strip under 1 um beside the ntap's own. The islands are kept under 3 um and the VDDF well reaches
+  1 um past its ntap.
+- **Minimum area and notches on Metal1 and Metal2.** Lone via pads on 0.3 um strips were too small,
+  and 0.2 um bars under 0.21 um pads left 5 nm steps. The pads grow away from the gate to 0.52 um,
+  and the bars are drawn as tall as the pads.
+- **LU.a.** XPUP sat more than 20 um from a VDDR tap, so a tap was moved nearer.
+- **An open on XNKICK's gate.** A loop variable reused in the tap loop shortened the bias tracks.
+- **The extracted core simulates three times slower.** Magic extracts each finger as a transistor
+  of its own, so vco_tune went from 28 to 91 s at tt. The whole transmitter slows about 1.3 times,
+  because the sub-carrier's devices are unchanged.
 
 Benches and run time
 --------------------
@@ -105,3 +157,8 @@ Benches and run time
   for code 0 ran at about half the planned rate, so the run held fewer than three turns. A run that
   gives too few turns is now repeated three times as long. Tune steps whose carrier is too slow to
   count (VCTRL of 0.30 V at ss_cold) are left out of the deviation bench's tune curve.
+- **The swept wake run ended before its first whole period at ss_cold.** The run stopped at 850 ns,
+  23 ns short at the slower DATA law of that corner. It now runs to 920 ns.
+- **A 20 ps step bound reads the sweep 2% narrow.** The main run of tx_main at tt took 479 s against
+  825 s at 10 ps, but read 2.975 to 3.519 GHz against 2.998 to 3.554 GHz (span 543 against
+  556 MHz), so the 10 ps bound stays.
