@@ -107,3 +107,195 @@ whether the covering run passes at the state of this tree, and which run showed 
        window's reference is a PTAT current, so the window grows with temperature against the
        falling VCO gain.
      - deviation and tx_main at every corner. In place in both benches; the runs at ss stop before a code is chosen (no triangle at code 7 at 85 C), listed as open.
+
+Review of the transmitter at typical
+------------------------------------
+
+The first whole transmitter was read as netlists and waveforms and its sub-carrier was run alone at
+the corners and under mismatch. The faults below are the repairs for the corner work. The state
+column names the run that shows it. "Clean-spec run" is the whole specification of
+``signoff/lofsweep.toml`` run by ``signoff run --only faults`` on this tree, with the extracted
+vco_core, schematic sub-carrier and output stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - T1
+     - The tune curve moves far more than a fixed VTUNE window: 0.85 GHz at ss_cold and 4.07 GHz at
+       ff_hot at 0.40 V, 3.30 GHz at ss_hot at 0.93 V. The floor came from a bleed gated by EN.
+     - blocks cover_low, cover_high, main, pout, dev05, dev2
+     - One VTUNE range at every corner. Eight sizings of the direct drive failed (failure notes), so
+       the tune path is replaced by a threshold-free converter (cases U1 to U12 below).
+     - vco_tune at every corner. Open: clean-spec run gives 3.72 GHz at 0.25 V at ff_hot and
+       3.20 GHz at VDD_OSC less 0.15 V at ss_hot (extracted core).
+   * - T2
+     - The park switches were nearly off at mid-rail at 1.08 V and -20 C, so VCTRL recovered from
+       0.455 V only to 0.51 V in the 200 ns off-time.
+     - blocks settle
+     - Park switches of 16 um NMOS and PMOS on TRI and VCTRL.
+     - sc_park (crossings) at every corner over VTUNE 0.35 to 0.75 V after a 0.2 V upset: worst
+       1.30 mV at ss_cold (sub-carrier design runs). tx_wake passes at tt and is blocked by T1
+       elsewhere.
+   * - T3
+     - tx_wake ran at the typical VTUNE and code 3 at every corner, so at ss_cold it timed a
+       2.16 GHz carrier.
+     - lets settle pass or fail on the wrong carrier
+     - tx_wake is a command bench. It takes VTUNE of 3.25 GHz from the core's tune curve at its
+       corner, the 2 MHz DATA level of code 3 from two sub-carrier runs, and an upset of half the
+       last code's triangle from a third.
+     - tx_wake. In place; 21 ns at tt with the extracted core. Blocked by T1 at the other corners.
+   * - T4
+     - The best code at tt was code 0, so a corner with more VCO gain had no smaller code.
+     - blocks dev05, dev2 at fast corners
+     - The string is scaled 0.74 times from one place. Placing the codes on the measured gain of
+       every corner waits for the converter, whose gain differs.
+     - deviation at every corner. Open: tt picks code 1 (clean-spec run).
+   * - T5
+     - A fixed-rate triangle makes a line spectrum, so -11.4 dBm over 671 MHz reads about
+       -36.7 dBm/MHz at 2 MHz, and the output stage took 60% of the power.
+     - blocks psd (stretch); costs power
+     - Common-source stage cut from 12 to 9 um. Its output spreads 2.9 dB over the corners in
+       large signal, so -14 dBm at tt would leave the slow corners short of the sweep's edge loss.
+     - tx_main pout: -12.3 dBm and 1.55 mW total at tt (clean-spec run). pa_drive design deck:
+       -15.3 dBm at ss_hot, -14.9 dBm at ss_cold, -11.0 dBm at ff_hot. The -14 dBm at tt is not met.
+   * - T6
+     - The choked transfer was near-linear only from 0.40 to 0.65 V at tt, and above 0.7 V the
+       weak sink pulled VBP to ground.
+     - degrades linearity of the sweep
+     - vco_tune prints VBP at each step and its straight-line departure over the sweep's range. The
+       revised tune path feeds the choked branch from a degenerated copy of the master.
+     - vco_tune and the README figure at tt, ss_cold and ff_hot. Open: 19.8 mV at tt, and VBP
+       collapses above 0.55 V at ss_cold.
+   * - T7
+     - Nothing showed that the sub-carrier's self-biased reference starts.
+     - blocks the start-up requirement
+     - Bench sc_start from the zero-current state, which reads a reference stuck at zero as a
+       start longer than its run.
+     - sc_start at every corner: 25 to 57 ns (clean-spec run). Met.
+   * - T8
+     - A code changed inside a 200 ns power-down left the triangle running past its lower threshold.
+     - degrades robustness
+     - Every enable now auto-zeroes the comparator, holds QQ low through RST and clocks a
+       flip-flop with no keeper race. The old fault did not reproduce in the design runs, so its
+       cause is not confirmed.
+     - sc_trim_change (crossings), code 6 then code 1: no runaway at every corner and at ff, 85 C,
+       1.08 V (sub-carrier design runs).
+   * - T9
+     - Every corner with its trim search puts the long benches near 350 CPU-minutes.
+     - degrades CI
+     - Nine swing runs a temperature instead of ten, shorter measurements, tx_wake without a trim
+       search. A 20 ps step bound was tried for the main run and read the span 2% narrow.
+     - README figures from the CI run. Open: the clean-spec run took 164 CPU-minutes with three
+       corners stopping early.
+   * - T10
+     - The floating comparator inputs turned a 20 mV offset into a window 5.4 times that error, and
+       one seed stuck VCTRL near 0.1 V.
+     - blocks dev05, dev2, main on real dice
+     - The comparator is auto-zeroed while parked, with one loop through all three stages so the
+       plates store its whole offset.
+     - dev2_mc over five seeds at tt. See the README for the run.
+   * - T11
+     - The toggle flip-flop missed its second edge at ff_hot, and VCTRL fell to about 0.1 V.
+     - blocks main, main_pmin, dev05, dev2 at ff_hot
+     - A master-slave flip-flop on two non-overlapping phases 1 ns apart, with keepers that always
+       lose.
+     - sc_trim_change at ff_hot and at ff, 85 C, 1.08 V: passes. deviation and tx_main at ff_hot
+       are blocked by T1.
+   * - T12
+     - The reset NMOS of the floating inputs leaked 3.1 nA at ff_hot, 23 mV/us.
+     - blocks dev05, dev2 at ff_hot
+     - The reset is gone, and every open auto-zero switch sits between nodes near 0.4 V with its
+       gate at VSS, with a middle node held while running.
+     - sc_long (make long-burst), 100 us at ff_hot: the triangle falls 7.8% from the first to the
+       last 10 us. Open: the residual drift's source is not found.
+
+Review of the tune path
+-----------------------
+
+The change of the tune path was given with the specification to one reviewer who had no part in
+it. The reviewer ran the converter alone in small decks at the four corners and two crossings. The
+plan was revised for every case below, and the revised converter is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - U1
+     - The follower's current changes only 1.36 times between the ss top (0.45 V) and the ff bottom
+       (0.15 V), against 1.74 times for coverage, because the two drops differ by 0.18 V at their
+       working currents and the rppd corner costs 1.2 times.
+     - blocks cover_low, cover_high
+     - An amplifier forces VCTRL across R through matched followers, with no offset, over a VTUNE
+       range of 0.20 to 0.75 V.
+     - vco_tune at every corner. Open.
+   * - U2
+     - The 5 uA sources cannot feed a master that needs 7 to 10 uA.
+     - blocks cover_high
+     - The amplifier drives the master, whose current comes from VDDB through it.
+     - vco_tune. Open.
+   * - U3
+     - The follower's source has 98 mV left at ss_cold at 0.45 V, and the slope falls 35%.
+     - blocks cover_high at ss
+     - Followers shift both amplifier inputs down, so the pair works near VSS.
+     - vco_tune at ss_cold. Open.
+   * - U4
+     - Counted honestly the converter takes 8.3 to 10% of the ring's current at the bottom of the
+       tt range.
+     - blocks bias_ratio
+     - No floor follower, a master at 1/100 of the ring, small follower and tail currents.
+     - bias_ratio at every corner. Open.
+   * - U5
+     - Driven from the master's gate, the choked branch tunes VBP by 25 mV and passes under 1 uA at
+       ss_cold, so the PMOS side caps the ring near 150 uA.
+     - blocks cover_high at ss_cold
+     - The choked branch's NMOS is a degenerated copy of the master.
+     - vco_tune VBP figures. Open.
+   * - U6
+     - The EN-gated bleeds carry 183 to 438 uA a stage and follow VDD_OSC.
+     - blocks cover_low at ff_hot
+     - The bleeds are removed.
+     - vco_tune at ff_hot. Open.
+   * - U7
+     - Coverage over a 0.3 V range needs 6.3 to 10.8 GHz/V, where 3 mV of park error is 1% of the
+       carrier.
+     - blocks settle at ff_hot
+     - A wider range, and the park and running mean held within 2 mV at ff_hot.
+     - tx_wake at ff_hot. Open.
+   * - U8
+     - The last code's half window (177 mV at ff_hot) does not fit around the 3.25 GHz point.
+     - the plan's own check cannot pass
+     - The window rule is stated for the code that trim picks, with a margin.
+     - deviation at every corner. Open.
+   * - U9
+     - A 1 um2 master mirrored 50 to 1 gives 5.8% sigma of ring current, about 560 MHz at 3 sigma.
+     - degrades coverage on real dice
+     - About 0.1 V of source degeneration in the master and every stage.
+     - cover mismatch rows. Open.
+   * - U10
+     - The current sources' reference was not named; the sub-carrier's settles only after 115 to
+       155 ns.
+     - misses the wake or needs a start-up row
+     - A resistor-fed mirror on VDDB, on which the converter's current does not depend.
+     - tx_wake. Open.
+   * - U11
+     - The master's length differed from the ring's two lengths, and a footer in its source added
+       5 to 6% of current.
+     - degrades, adds to U1
+     - One length for the master and every starving NMOS, and no footer in the master's source.
+     - vco_tune. Open.
+   * - U12
+     - A floor current added to the master does not lower the gain and cuts the U1 ratio to 1.19.
+     - degrades
+     - The floor follower is removed.
+     - vco_tune. Open.

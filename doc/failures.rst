@@ -110,6 +110,21 @@ VCO core
   cancels the thresholds only at equal currents, and in use its current changed 1.2 to 1.4 times
   between the ss top and the ff bottom against the 1.74 times needed. The revision forces VCTRL
   across R with an amplifier.
+- **The first cut of the revised converter left cover_low open.** Its attempts, in design runs:
+
+  - an amplifier driving the PMOS copies directly read 103 mV low at 0.20 V, because its output
+    cannot rise above the pair's tail, so an NMOS stage and a PMOS diode were put between;
+  - the first loop had 12 to 49 degrees of margin with two poles at 25 to 30 MHz, and smaller gates
+    and a 31 kohm zero resistor brought it to 80 degrees or more;
+  - 24 um by 0.2 um starving NMOS with the old inverters topped ss_hot at 3.2 to 3.4 GHz, and
+    48 um by 0.3 um devices with smaller inverters reach 3.58 GHz;
+  - about 0.35 pF on the master's gate at low current gave a 300 to 450 ns wake, and kick caps
+    bring it to 180 to 270 ns;
+  - a pedestal current into the feedback node to lower the ff bottom saturated the loop at 0.3 V
+    and stalled the ring.
+
+  The bottom of the range stays at 3.7 GHz at tt and 6.3 GHz at ff_hot, because the ring's
+  frequency at a fixed current spreads 2.3 times from ss_hot to ff_hot.
 - **A width written as ``w={expr}u`` is in metres.** ngspice drops the unit after a brace
   expression, which gave -15 A and an 8 m capacitor in a scratch deck. Widths are written as
   ``w={expr*1e-6}``.

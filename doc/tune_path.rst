@@ -155,3 +155,31 @@ by its runs before it replaces the direct drive.
   corner, with a margin, and tx_wake's upset stays half the last code's window.
 - The supply current of bias_gen counts the converter, the followers and the master, and stays
   under the 8% of the ring's current (about 3% planned).
+
+First cut of the revision
+-------------------------
+
+A first cut of the revised converter was simulated in design runs on the schematic, outside the
+tree's circuits, at the four corners. It is not in ``spice/`` yet, because it does not close
+coverage.
+
+- The amplifier cannot drive the master with its source on R: that needs VCTRL plus VGS, about
+  1.2 V, at its gate, above VDD_OSC at ss_cold. The amplifier therefore drives a small NMOS stage
+  into a PMOS diode, and two matched, degenerated PMOS copies push VCTRL / R into R (250 kohm) and
+  the same current into the diode-connected master.
+- The converter tracks VCTRL within 4 mV over the middle and top of the range at every corner
+  (9.6 mV at 0.20 V at ff_hot), with 80 degrees or more of phase margin (0.3 pF and 31 kohm of
+  compensation), takes 3.8 to 4.8% of the ring's current and 0.26 uA powered down at ff_hot.
+- The ring has one 48 um by 0.3 um starving NMOS a stage with 247 ohm of degeneration, at 100 to 1
+  from the master, and smaller inverters. It reaches 3.63 and 3.58 GHz at 0.75 V at ss_cold and
+  ss_hot.
+- At the same starving current the ring runs 2.3 times faster at ff_hot than at ss_hot (5.84
+  against 2.46 GHz at about 85 uA), not the 1.4 times that the plan assumed. So the bottom of the
+  range gives 3.7 GHz at tt and 6.3 GHz at ff_hot, and cover_low fails there. A current span of
+  3.75 to 1 divided by the rppd corner cannot cover 2.3 times of ring spread.
+- The wake takes 180 to 270 ns against the 100 ns aim, because the converter's nodes are slow at
+  their low currents.
+
+The next step is a ring whose frequency at a fixed current spreads less over the corners (its
+inverters, not its starving devices, set the speed at ss), or a converter whose transconductance
+tracks that spread, for example through R of a kind whose corner moves with the MOS.
