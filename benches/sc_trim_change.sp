@@ -49,9 +49,9 @@ let pp2_mv = (hi2 - lo2) * 1e3
 let window1_mv = window1 * 1e3
 let window2_mv = window2 * 1e3
 print pp1_mv turns1 window1_mv pp2_mv turns2 window2_mv
-let runaway = (pp2_mv > 1.5 * window2_mv) + (turns2 < 4)
+let runaway = (pp2_mv gt 1.5 * window2_mv) + (turns2 lt 4)
 print runaway
-if runaway > 0
+if runaway gt 0
   echo "Error: burst two runs away after the code change"
 end
 .endc
