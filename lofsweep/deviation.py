@@ -4,7 +4,7 @@ import os
 import sys
 import tomllib
 
-from . import post, sim, swing, trim, waves
+from . import post, sim, swing, trim
 from .sim import ROOT
 from .trim import TuneCurve
 
