@@ -13,17 +13,24 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?
 EXTRA = {"vco_tune": ["f_top_ghz", "vctrl_3g25_v", "kvco_ghz_per_v"], "sc_park": ["park_err_mv"],
          "sc_trim_change": ["pp1_mv", "pp2_mv", "turns2"], "pd_leak": [], "pa_start": [], "pa_stab": [],
          "sc_start": []}
+LAST_CODE = ("ss_cold", "deviation", ["code", "dev2_code7_0_mhz", "dev05_code7_0_mhz"])
 
 
 def figures(folder):
-    """name = number lines of every log that a bench's run left, the last value of each name."""
+    """name = number lines of every log that a bench's run left, every value of each name in order."""
     found = {}
     for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.is_file():
             for key, value in FIGURE.findall(path.read_text(errors="replace")):
-                found[key] = float(value)
+                found.setdefault(key, []).append(float(value))
     return found
+
+
+def worst(values, low, high):
+    """The value that lies furthest outside, or nearest the edge of, the limits."""
+    return max(values, key=lambda value: max(value - high if high is not None else -1e300,
+                                             low - value if low is not None else -1e300))
 
 
 def rows():
@@ -47,26 +54,26 @@ def table(build):
     corners = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"]]
     lines = []
     misses = []
-    for corner in corners:
-        for bench, extra in EXTRA.items():
-            folder = build / corner / "spec" / bench / corner
-            values = figures(folder) if folder.is_dir() else {}
-            judged = [row for row in rows() if row[1] == bench]
-            for name, _, figure, low, high in judged:
-                value = values.get(figure)
-                if value is None:
-                    state = "no figure"
-                    misses.append(f"{corner} {name}")
-                elif (low is not None and value < low) or (high is not None and value > high):
-                    state = "missed"
-                    misses.append(f"{corner} {name}")
-                else:
-                    state = "met"
-                shown = "" if value is None else f"{value:.4g}"
-                lines.append((corner, bench, figure, shown, limit_text(low, high), state))
-            for figure in extra:
-                value = values.get(figure)
-                lines.append((corner, bench, figure, "" if value is None else f"{value:.4g}", "", "printed"))
+    runs = [(corner, bench, extra) for corner in corners for bench, extra in EXTRA.items()] + [LAST_CODE]
+    for corner, bench, extra in runs:
+        folder = build / corner / "spec" / bench / corner
+        values = figures(folder) if folder.is_dir() else {}
+        judged = [row for row in rows() if row[1] == bench]
+        for name, _, figure, low, high in judged:
+            value = worst(values[figure], low, high) if figure in values else None
+            if value is None:
+                state = "no figure"
+                misses.append(f"{corner} {name}")
+            elif (low is not None and value < low) or (high is not None and value > high):
+                state = "missed"
+                misses.append(f"{corner} {name}")
+            else:
+                state = "met"
+            shown = "" if value is None else f"{value:.4g}"
+            lines.append((corner, bench, figure, shown, limit_text(low, high), state))
+        for figure in extra:
+            value = values[figure][-1] if figure in values else None
+            lines.append((corner, bench, figure, "" if value is None else f"{value:.4g}", "", "printed"))
     return lines, misses
 
 
