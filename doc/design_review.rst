@@ -139,9 +139,9 @@ vco_core, schematic sub-carrier and output stage.
        0.455 V only to 0.51 V in the 200 ns off-time.
      - blocks settle
      - Park switches of 16 um NMOS and PMOS on TRI and VCTRL.
-     - sc_park (crossings) at every corner over VTUNE 0.35 to 0.75 V after a 0.2 V upset: worst
-       1.30 mV at ss_cold (sub-carrier design runs). tx_wake passes at tt and is blocked by T1
-       elsewhere.
+     - sc_park at every corner over VTUNE 0.35 to 0.75 V after a 0.2 V upset: worst 1.30 mV at
+       ss_cold (sub-carrier design runs) and 1.31 mV at the six crossings (make crossings). tx_wake
+       passes at tt and is blocked by T1 elsewhere.
    * - T3
      - tx_wake ran at the typical VTUNE and code 3 at every corner, so at ss_cold it timed a
        2.16 GHz carrier.
@@ -184,8 +184,8 @@ vco_core, schematic sub-carrier and output stage.
      - Every enable now auto-zeroes the comparator, holds QQ low through RST and clocks a
        flip-flop with no keeper race. The old fault did not reproduce in the design runs, so its
        cause is not confirmed.
-     - sc_trim_change (crossings), code 6 then code 1: no runaway at every corner and at ff, 85 C,
-       1.08 V (sub-carrier design runs).
+     - sc_trim_change, code 6 then code 1: no runaway at every corner (sub-carrier design runs) and
+       at the six crossings (make crossings, 12 to 22 turns in the second burst).
    * - T9
      - Every corner with its trim search puts the long benches near 350 CPU-minutes.
      - degrades CI
