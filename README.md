@@ -21,80 +21,132 @@ C. E. Saavedra, IET Circuits, Devices and Systems, vol. 12, no. 3, 2018), sectio
 
 ## Results
 
-Figures from the schematic (no layout is extracted yet), from the clean-clone CI run of
-2026-12-21 (`bash .ci/run`, whose `signoff run` wrote its report to `build/signoff/lofsweep/`), at tt
-unless a corner is named. CI prints every figure again, and `signoff/pending` lists what is open.
+Figures from the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME, on commit
+a09f808), at tt unless a corner is named. Every bench that holds vco_core simulates its extracted
+netlist, and the sub-carrier and the output stage are schematics. CI prints every figure again, and
+`signoff/pending` lists what is open with its reason.
 
 | Row | Limit | tt | Worst corner | State |
 |---|---|---|---|---|
-| cover_low, lowest carrier | at most 3.0 GHz | 2.47 GHz | 4.07 GHz at ff_hot | open at ff_hot |
-| cover_high, highest carrier | at least 3.5 GHz | 5.11 GHz | 3.30 GHz at ss_hot | open at ss_hot and ss_cold |
-| cover_wide (stretch), highest carrier | at least 4.5 GHz | 5.11 GHz | | met |
-| bias_ratio, bias over ring current | at most 8% | 2.64% | 3.82% at ff_hot | met |
-| cover_low_mc, cover_high_mc, bias_ratio_mc (10 seeds) | as above | 2.51 GHz, 5.06 GHz, 2.72% worst | | met |
-| pout, CW power at 3.25 GHz | at least -17 dBm | -11.40 dBm | not measured | open at the corners |
-| ptot, both supplies | at most 2.4 mW | 1.69 mW | | met |
-| main_tt, swept span | 500 to 700 MHz | 671 MHz | | met |
-| main, swept span | 500 to 700 MHz | 671 MHz | not measured | open at the corners |
-| main_pmin, least power over the sweep | at least -17 dBm | -12.23 dBm | not measured | open at the corners |
-| settle, wake to 1% and 1 dB | at most 500 ns | 20 ns | not measured | open at the corners |
-| pd, powered down | at most 3 uA | 0.006 uA | 0.41 uA at ff_hot | met |
-| pa_start, PA bias from zero current | at most 500 ns | 55 ns | 105 ns at ss_cold | met |
-| pa_stab, least real part at the RF pin | at least 0 ohm | 57 ohm | 40 ohm at ss_cold | met |
-| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 676 MHz | not measured | open at the corners |
-| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 678 MHz | not measured | open at the corners |
+| cover_low, lowest carrier | at most 3.0 GHz | 1.76 GHz | 3.72 GHz at ff_hot | open at ff_hot |
+| cover_high, highest carrier | at least 3.5 GHz | 5.21 GHz | 3.20 GHz at ss_hot | open at ss_hot and ss_cold (3.24 GHz) |
+| cover_wide (stretch), highest carrier | at least 4.5 GHz | 5.21 GHz | | met |
+| bias_ratio, bias over ring current | at most 8% | 2.56% | 3.80% at ff_hot | met, 4.2 points to spare |
+| cover_low_mc, cover_high_mc, bias_ratio_mc (10 seeds) | as above | 2.01 GHz, 5.14 GHz, 2.68% worst | | met |
+| pout, CW power at 3.25 GHz | at least -17 dBm | -12.30 dBm | not measured | open at the corners |
+| ptot, both supplies | at most 2.4 mW | 1.55 mW | | met, 0.85 mW to spare |
+| main_tt, swept span | 500 to 700 MHz | 552 MHz | | met |
+| main, swept span | 500 to 700 MHz | 552 MHz | not measured | open at the corners |
+| main_pmin, least power over the sweep | at least -17 dBm | -12.85 dBm | not measured | open at the corners |
+| settle, wake to 1% and 1 dB | at most 500 ns | 21 ns | not measured | open at the corners |
+| pd, powered down | at most 3 uA | 0.007 uA | 0.43 uA at ff_hot | met, 2.6 uA to spare |
+| pa_start, PA bias from zero current | at most 500 ns | 54 ns | 103 ns at ss_cold | met |
+| sc_start, sub-carrier reference from zero current | at most 500 ns | 36 ns | 57 ns at ss_hot | met |
+| pa_stab, least real part at the RF pin | at least 0 ohm | 49 ohm | 34 ohm at ss_cold | met |
+| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 557 MHz | not measured | open at the corners |
+| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 562 MHz | not measured | open at the corners |
+| dev2_mc, deviation at 2 MHz (5 seeds) | 500 to 700 MHz | 572 to 633 MHz | | met |
 | model_agree | at most 3% | | | model not built |
 | psd (stretch) | at most -41 dBm/MHz | | | model not built |
+| vco_core cover_high, extracted core alone | at least 3.5 GHz | 5.21 GHz | 3.20 GHz at ss_hot | open at ss_hot and ss_cold |
 
-In the main run the triangle turns at 674 ns and runs at 1.99 MHz, and the carrier sweeps from 2.95
-to 3.62 GHz. The oscillator supply takes 0.68 mW and the PA supply 1.02 mW. At tt the deviation bench
-and tx_main both choose code 0, with the 3.25 GHz carrier at VTUNE = 0.554 V, a VCO gain
-of 5.65 GHz/V and a triangle of 118 mV at VCTRL.
+In the main run at tt the trim picks code 1, the triangle runs at 2.02 MHz, and the carrier sweeps
+from 2.99 to 3.54 GHz. The oscillator supply takes 0.66 mW and the output stage 0.89 mW. The 3.25 GHz
+carrier sits at VTUNE = 0.558 V with a VCO gain of 5.7 GHz/V. After an upset of half the last
+code's triangle (139 mV) the carrier settles within 1% in 11 ns and within 1 dB in 21 ns. At
+ss_cold, ss_hot and ff_hot the long benches stop before their figures. At ff_hot the range holds no
+3.25 GHz point, and at the slow corners the channel lies so near the top of the range that the
+sub-carrier's large codes cannot run at 85 C. Both come from the tune path. tx_wake at ss_cold also
+stops because its swept run ends 16 ns before the first whole sub-carrier period, since the
+auto-zeroed comparator now releases the triangle 215 to 300 ns after EN.
 
-## Commands
+The blocks' own short benches work at every corner and at six crossings of the ranges (ss at
+1.32 V, ff at 1.08 V, each supply at its opposite extreme, each passive corner against the other MOS
+corner), recorded by `make crossings` in `doc/crossings.rst`. There too only coverage misses.
 
-Simulate the whole transmitter at typical and print its results:
+## The tune path
 
-    make sim-tt
-
-Pass the unit tests and the sign-off, then print the open items (this is what CI runs):
-
-    make check
-
-The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, and the IHP SG13G2
-kit under `$PDK_ROOT`. `make` builds a Python venv with numpy, scipy, matplotlib and pytest. The last
-line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows of the
-specification stay open the verdict is SIGNOFF OPEN, and `signoff/pending` lists each open row with
-its reason.
+VCTRL drives the ring's starving NMOS directly, so the carrier follows the NMOS threshold, which is
+about 0.2 V lower at ff_hot than at ss_cold. Over the stated VTUNE range (0.25 V to VDD_OSC less
+0.15 V) the carrier therefore starts at 3.7 GHz at ff_hot and tops out at 3.2 GHz at the slow
+corners, and eight sizings of this path could not close both ends (`doc/failures.rst`). Every row
+that is open at the corners follows from this. We planned a converter that forces VCTRL across a
+resistor with no threshold in the path, reviewed it before building (cases U1 to U12 of
+`doc/design_review.rst`), and simulated a first cut in design runs. It reaches the ss top with
+80 degrees of phase margin, but the ring's frequency at a fixed current spreads 2.3 times from
+ss_hot to ff_hot, so the bottom of the range is still too fast at tt and ff_hot. The plan, its
+review and the first cut are in `doc/tune_path.rst`.
 
 ## The choked bias
 
-![VBP and supply current of bias_gen against a two-transistor replica](doc/bias_transfer.png)
+![VBP and supply current of bias_gen at three corners against a two-transistor replica](doc/bias_transfer.png)
 
-The figure is a schematic DC sweep at tt (1.2 V, 27 C), made by `make figures` from
-`benches/bias_transfer.sp`. At VCTRL = 0.555 V, where the carrier sits at 3.25 GHz, the choked
-bias_gen draws 7.4 uA against 154 uA for a two-transistor replica sized as one ring stage's starving
-pair. VBP follows VDD minus VCTRL within about 10 mV from 0.40 to 0.65 V. Above 0.65 V a weak
-VCTRL-gated sink pulls VBP to ground, so the starving PMOS are fully on at the top of the window and
-the transfer is no longer linear there.
+The figure holds schematic DC sweeps at tt, ss_cold and ff_hot, made by `make figures` from
+`benches/bias_transfer.sp`. At VCTRL = 0.556 V, where the carrier sits at 3.25 GHz at tt, the choked
+bias_gen draws 7.4 uA against 155 uA for a two-transistor replica sized as one ring stage's starving
+pair. VBP follows VDD minus VCTRL within about 10 mV from 0.40 to 0.65 V at tt, but a weak
+VCTRL-gated sink pulls it to ground above 0.70 V at tt and above 0.55 V at ss_cold, so the transfer
+is not linear over the range that the sweep uses there. vco_tune prints VBP at each step and its
+departure from a straight line over the sweep's range (19.8 mV at tt).
 
-## Simulation time
+## The drawn core
 
-The whole transmitter simulates at 0.71 CPU seconds per simulated ns at tt (tx_main's main run in
-the CI run: 1.3 us with trapezoidal integration, a 10 ps step bound and one thread). The vco_core
-with its PA load runs at about 0.4 s/ns, and the sub-carrier alone at about 20 s per simulated us.
-tx_main at tt is the longest bench: a tune sweep, ten sub-carrier runs, three 150 ns VTUNE search
-steps and the 1.3 us main run. In the CI run of 2026-12-21 on 8 cores, `signoff run` took 27 minutes
-and the whole of `.ci/run`, with the venv build, 32 minutes, against the 30 minute aim.
+![vco_core layout](doc/vco_core_layout.png)
+
+vco_core (bias_gen, ring_vco and rf_buffer) is drawn by `layout/vco_core.py` from the kit's PCells,
+37.6 um by 60.1 um. The three stages stand side by side at a 4.13 um pitch, and out1, out2 and the
+return node run on Metal4 tracks 1.5 um apart over the same span, between grounded shields. VBP runs
+across the gates of the three starving PMOS. Each supply (VDDB, VDDR, VDDF) has its own NWell, and
+VSS is the only substrate tie. The choke devices sit above the starving PMOS, not between them,
+because wells on different supplies need 1.8 um on each side and would double the ring's wires.
+`make layout` writes `build/gds/vco_core.gds` in 3 s. `signoff run signoff/vco_core.toml` gives
+zero DRC errors and an LVS match, and every bench of `signoff/lofsweep.toml` that holds vco_core
+simulates its extracted netlist (165 fF of wiring). At tt the extracted core tops out 1.5% below the
+schematic (5.21 against 5.28 GHz), and 2.9% below at ss_cold.
+
+## Commands
+
+Pass the unit tests and the sign-off of both configurations, then print the open items (this is
+what CI runs):
+
+    make check
+
+Simulate the whole transmitter at typical and print its results (22 minutes on one core in the CI
+run):
+
+    make sim-tt
+
+Other targets: `make layout` draws vco_core into `build/gds/`, `make figures` remakes the bias
+transfer figure, `make crossings` runs the crossings and writes `doc/crossings.rst`, and
+`make long-burst` runs a 100 us burst at ff_hot.
+
+The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, KLayout, Magic,
+Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `make` builds a Python venv with numpy, scipy,
+matplotlib and pytest. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. While rows of the specification stay open the verdict is SIGNOFF OPEN.
+
+## CI time
+
+In the CI run of 2026-12-22 on 8 cores, `make check` took 33.8 minutes of wall time and
+193 CPU-minutes (192.7 user, 0.8 system), of which `signoff run` on `signoff/lofsweep.toml` took
+31 minutes and on `signoff/vco_core.toml` under 2 minutes. That is over the 30 minute aim and over
+the 180 CPU-minutes that let CI land on a two-core machine, with three corners of the long benches
+still stopping early, so both stay open as `ci_time`. tx_main at tt is the longest bench. Its
+1.3 us main run of the whole transmitter, with the extracted core, runs at 0.69 CPU seconds per
+simulated ns (trapezoidal integration, a 10 ps step bound, one thread). The extracted core alone
+with its output stage runs about three times slower than its schematic, because Magic extracts
+every finger as a transistor of its own.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block: `subcarrier`, `vco_core` (with `bias_gen`, `ring_vco`, `rf_buffer`), `pa`, and the top `lofsweep_tx` |
-| `benches/` | ngspice decks, the bodies that the command benches include, and the L-match fixture `lmatch.spice` |
-| `lofsweep/` | measurement: frequency from interpolated crossings, power from an FFT, settling, the trim choice, the command benches |
-| `tests/` | pytest cases of the measurement, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
-| `doc/` | the review table, the failure notes and the figures |
-| `model/`, `layout/` | the Verilog-A model and the drawn core, not built yet |
+| `benches/` | ngspice decks, the bodies that the command benches include, the L-match fixture `lmatch.spice`, and `crossings.toml` for the runs outside CI |
+| `lofsweep/` | measurement: frequency from interpolated crossings, power from an FFT, settling, the trim choice, the command benches, the crossing report and the bias figure |
+| `tests/` | pytest cases of the measurement, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `layout/` | `vco_core.py`, the drawn core from the kit's PCells |
+| `signoff/` | the configurations `lofsweep.toml` (models) and `vco_core.toml` (analog), the copies of the locked limits, and `pending` |
+| `doc/` | the review table, the failure notes, the tune-path note, the crossing runs and the figures |
+
+The Verilog-A model (`model/`) and the datasheet are not built yet.
