@@ -2,7 +2,7 @@
 .include $ROOT/spice/lofsweep_tx.spice
 .include $ROOT/benches/lmatch.spice
 
-.param vtune_v=0.65 data_v=0 tdata=530n trim2=0 trim1=1 trim0=1 tstop=1250n ten=5n
+.param vtune_v=0.65 data_v=0 tdata=280n trim2=0 trim1=1 trim0=1 tstop=1000n ten=5n
 
 * SUPPLIES
 VOSC vdd_osc 0 {vdd}

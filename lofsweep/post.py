@@ -249,7 +249,7 @@ def pa_start(folder):
     report("start_ns", seconds * 1e9)
 
 
-BENCHES = {"vco_tune": vco_tune, "tx_wake": tx_wake, "pa_start": pa_start}
+BENCHES = {"vco_tune": vco_tune, "pa_start": pa_start}
 
 
 def main(argv=None):

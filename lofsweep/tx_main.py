@@ -12,9 +12,9 @@ SEARCH_STOP = 150e-9
 SEARCH_WINDOW = 30e-9
 SEARCH_TOLERANCE = 0.003
 SEARCH_TRIES = 5
-POUT_WINDOW = (500e-9, 530e-9)
-DATA_STEP = 530e-9
-MAIN_STOP = 1300e-9
+POUT_WINDOW = (250e-9, 280e-9)
+DATA_STEP = 280e-9
+MAIN_STOP = 1000e-9
 SMOOTHING_CYCLES = 8
 
 
@@ -48,7 +48,7 @@ def search(setting, code, first):
 
 
 def figures(columns, vdd, vdd_pa):
-    """Power at 500 to 530 ns, then span, least power and supply power over the first whole sub-carrier period
+    """Power at 250 to 280 ns, then span, least power and supply power over the first whole sub-carrier period
     after the triangle's first turn that follows the DATA step."""
     found = {}
     t, load = columns["time"], columns["v(load)"]

@@ -200,11 +200,16 @@ def test_wake_off_centre_sweep_fails(tmp_path, capsys):
         post.tx_wake(tmp_path)
 
 
-@pytest.mark.parametrize("bench", ["vco_tune", "tx_wake", "pa_start"])
+@pytest.mark.parametrize("bench", ["vco_tune", "pa_start"])
 def test_missing_waveform_fails_with_a_message(tmp_path, monkeypatch, capsys, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main([bench]) == 1
     assert "no such waveform file" in capsys.readouterr().err
+
+
+def test_missing_wake_waveform_fails(tmp_path):
+    with pytest.raises(post.WaveformError, match="no such waveform file"):
+        post.tx_wake(tmp_path)
 
 
 def test_truncated_waveform_fails(tmp_path, monkeypatch, capsys, cases):

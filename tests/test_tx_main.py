@@ -6,11 +6,11 @@ from lofsweep import tx_main
 
 
 def main_run(span=600e6, amplitude=0.05, rising=True):
-    t = jittered_time(1.3e-6, 10e-12)
-    on = (t - 540e-9).clip(0)
+    t = jittered_time(tx_main.MAIN_STOP, 10e-12)
+    on = (t - 290e-9).clip(0)
     phase = (on * 2e6) % 1.0
     shape = np.where(phase < 0.25, phase, np.where(phase < 0.75, 0.5 - phase, phase - 1.0)) * 4 * (1 if rising else -1)
-    shape[t < 540e-9] = 0
+    shape[t < 290e-9] = 0
     hertz = 3.25e9 + span / 2 * shape
     carrier = np.concatenate(([0.0], np.cumsum(2 * np.pi * hertz[:-1] * np.diff(t))))
     return {"time": t, "v(en)": 1.2 + 0 * t, "v(load)": amplitude * np.sin(carrier),
