@@ -2,11 +2,9 @@ pa_drive: CW output power of the output stage driven by an inverter the size of 
 
 .include benches/lmatch.spice
 
-.param f0=3.25g periods=10 tstop=100n
-.csparam f0={f0}
-.csparam periods={periods}
-.csparam tstop={tstop}
-.csparam tstep={1/(64*f0)}
+.param f0=3.25g
+.csparam periods=10
+.csparam tstop=100n
 
 * SUPPLIES AND ENABLE
 VPA vpa 0 {vdd_pa}
@@ -28,24 +26,33 @@ XLM rfout load lmatch
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(load) i(vpa)
-tran $&tstep $&tstop 0 4p
-wrdata pa_drive.txt v(load) i(vpa)
 
-* FUNDAMENTAL OVER THE LAST WHOLE PERIODS
-linearize v(load) i(vpa)
-let count = 64 * periods
-let last = length(time) - 1
-let window = time[last - count + 1, last]
-let wave = v(load)[last - count + 1, last]
-let phase = 2 * pi * f0 * window
-let real1 = 2 * mean(wave * cos(phase))
-let imag1 = 2 * mean(wave * sin(phase))
-let vload_mv = 1e3 * sqrt(real1^2 + imag1^2)
-let pout_dbm = 10 * log10((vload_mv / 1e3)^2 / 100 / 1e-3)
-let ipa_ma = -1e3 * mean(i(vpa)[last - count + 1, last])
-let f0_ghz = f0 / 1e9
-print f0_ghz vload_mv pout_dbm ipa_ma
+* SWEEP EDGES AND CENTRE
+foreach freq 2.9e9 3.25e9 3.6e9
+  alterparam f0=$freq
+  reset
+  let f0 = $freq
+  let tstep = 1 / (64 * f0)
+  save v(load) i(vpa) v(xpa.xstage.bias)
+  tran $&tstep $&tstop 0 4p
+
+  * FUNDAMENTAL OVER THE LAST WHOLE PERIODS
+  linearize v(load) i(vpa) v(xpa.xstage.bias)
+  let count = 64 * $&periods
+  let last = length(time) - 1
+  let window = time[last - count + 1, last]
+  let wave = v(load)[last - count + 1, last]
+  let phase = 2 * pi * f0 * window
+  let real1 = 2 * mean(wave * cos(phase))
+  let imag1 = 2 * mean(wave * sin(phase))
+  let vload_mv = 1e3 * sqrt(real1^2 + imag1^2)
+  let pout_dbm = 10 * log10((vload_mv / 1e3)^2 / 100 / 1e-3)
+  let ipa_ma = -1e3 * mean(i(vpa)[last - count + 1, last])
+  let vbias_mv = 1e3 * mean(v(xpa.xstage.bias)[last - count + 1, last])
+  let f0_ghz = f0 / 1e9
+  print f0_ghz vload_mv pout_dbm ipa_ma vbias_mv
+  destroy all
+end
 .endc
 
 .end

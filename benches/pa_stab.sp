@@ -26,7 +26,7 @@ IPIN2 0 rfout2 dc 0 ac 1
 .control
 op
 let ibias_ua = -i(vpa) * 1e6
-let vgate_mv = v(xpa.gate) * 1e3
+let vgate_mv = v(xpa.xstage.gate) * 1e3
 print ibias_ua vgate_mv
 ac dec 200 0.1g 20g
 meas ac rezout_min_ohm min vr(rfout)

@@ -23,7 +23,7 @@ RENB enb_src enb 1k
 RINB inb 0 300
 XPB vpb 0 enb inb rfoutb pa
 XLMB rfoutb loadb lmatch
-.ic v(enb)={vdd} v(xpb.vn)=0.48 v(xpb.vp)={vdd_pa-0.62} v(xpb.vs)=0.07
+.ic v(enb)={vdd} v(xpb.xstage.vn)=0.48 v(xpb.xstage.vp)={vdd_pa-0.62} v(xpb.xstage.vs)=0.07
 
 .control
 set wr_singlescale

@@ -162,10 +162,13 @@ vco_core, schematic sub-carrier and output stage.
      - A fixed-rate triangle makes a line spectrum, so -11.4 dBm over 671 MHz reads about
        -36.7 dBm/MHz at 2 MHz, and the output stage took 60% of the power.
      - blocks psd (stretch); costs power
-     - Common-source stage cut from 12 to 9 um. Its output spreads 2.9 dB over the corners in
-       large signal, so -14 dBm at tt would leave the slow corners short of the sweep's edge loss.
-     - tx_main pout: -12.3 dBm and 1.55 mW total at tt (clean-spec run). pa_drive design deck:
-       -15.3 dBm at ss_hot, -14.9 dBm at ss_cold, -11.0 dBm at ff_hot. The -14 dBm at tt is not met.
+     - The stage's gate bias comes from a loop that holds the load's mean current (a 1 to 7.5
+       copy of the load PMOS into rppd, compared with the reference's VN), because in large signal
+       the output follows the mean current and not gm.
+     - pa_drive design deck (schematic, the stage driven by an inverter the size of rf_buffer):
+       -14.6 dBm at tt, -14.0 at ss_cold, -14.6 at ss_hot, -15.6 at ff_hot. tx_main at tt with the
+       first cut of the loop: -13.2 dBm and 1.47 mW total. tx_main at the other corners waits for
+       the tune path. Open.
    * - T6
      - The choked transfer was near-linear only from 0.40 to 0.65 V at tt, and above 0.7 V the
        weak sink pulled VBP to ground.
@@ -301,3 +304,93 @@ plan was revised for every case below, and the revised converter is not built ye
      - degrades
      - The floor follower is removed.
      - vco_tune. Open.
+
+Review of the revised tune path and the output stage's bias loop
+----------------------------------------------------------------
+
+The revised tune path (the amplifier converter of the tune-path note) and the output stage's new
+bias loop were given with the specification to one reviewer who had no part in either. The
+reviewer ran schematic decks of two working copies of the converter (V cases) and of the output
+stage (W cases) at the four corners, and ten mismatch seeds where stated. No extracted layout was
+run. The state column names the run of this tree that covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 16 22 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - V1
+     - The carrier of the second working copy needs 355 to more than 820 ns to come within 1% of
+       final (ss_cold at VDD_OSC less 0.15 V the slowest). The master's gate is pulled up by a
+       follower and pulled down only by a 0.27 uA sink, and the converter's bandwidth is 0.9 to
+       1.7 MHz at the top of the range.
+     - blocks settle at ss_cold; misses the 100 ns aim of the bias and ring
+     - Drive the master's gate both ways, kick the amplifier's output below its final level at
+       every corner, and give the converter 6 MHz or more of unity-gain frequency.
+     - tx_wake and a wake figure of vco_tune at every corner. Open.
+   * - V2
+     - The stability bench must sweep VTUNE. The first working copy had 9 to 17 degrees at 0.6 V
+       at tt and ss_cold and oscillated at ff_hot, 0.6 V (feedback node 50 to 125 mV peak to
+       peak), and the master with its follower is a second loop.
+     - the specification's stability requirement
+     - tune_loop opens both loops at the range ends and its middle at every corner and prints
+       the least margin.
+     - tune_loop at every corner. Open until the converter lands.
+   * - V3
+     - The note's range of 0.20 to 0.75 V gives 3.58 GHz at ss_hot on the schematic, about
+       3.47 GHz after the 3% that extraction takes.
+     - blocks cover_high at ss_hot
+     - The stated range runs from 0.20 V to VDD_OSC less 0.15 V, as vco_tune and pd_leak run it.
+     - vco_tune at every corner, extracted. Open.
+   * - V4
+     - The bias generator took 8.24% of the ring's current at ff_hot, 0.2 V, and 8.05% on one of
+       ten seeds at tt, because its fixed currents grow with supply where the ring's is least.
+     - blocks bias_ratio and bias_ratio_mc
+     - Budget the fixed currents at the ff_hot bottom with 1% kept for mismatch.
+     - vco_tune at every corner and over ten seeds. Open.
+   * - V5
+     - The master's degeneration drops 7 mV at the range bottom, not 0.1 V, and ten seeds at tt,
+       0.2 V spread the ring current by 7.7% sigma (1.89 to 2.36 GHz).
+     - degrades the mismatch rows' margin
+     - A master of four times the area, or degeneration that holds at the bottom.
+     - cover_low_mc, bias_ratio_mc. Open.
+   * - V6
+     - At half today's window the comparator's residue gives about 10% of deviation spread, and
+       with 19% trim steps a die can land at 489 to 710 MHz.
+     - can fail dev2_mc
+     - Keep the comparator's window and attenuate into VCTRL with a capacitive divider.
+     - deviation over five seeds. Open.
+   * - V7
+     - An AC-coupled buffer with an NMOS bias switch rectified the ring's swing, and OUT stayed at
+       0 V at the ss top (first working copy only).
+     - blocked cover_high at ss
+     - The buffer is DC-coupled again.
+     - vco_tune at ss_cold and ss_hot. Open until the core lands.
+   * - V8
+     - Below about 0.3 V at ss_cold the input followers of the first working copy cut off (error
+       -32 mV at 0.21 V).
+     - minor, the ss_cold channel sits high in the range
+     - Longer followers, to be checked at 0.2 V.
+     - tune_loop and vco_tune at ss_cold. Open.
+   * - W1
+     - The output stage's bias loop had no stability figure, and opened at XMC's gate without
+       drive it had 39 to 49 degrees, with 12 to 16% overshoot to a step on BIAS.
+     - the specification's stability requirement
+     - The 38 fF filter on the copy node is removed and XCB is 0.66 pF.
+     - pa_loop at every corner: 61 to 68 degrees, 17 to 22 dB of gain margin. Met.
+   * - W2
+     - A single 1 um copy device gave 0.43 dB sigma of output power over ten seeds at ff_hot, about
+       -17.4 dBm at the 3.6 GHz edge on a 3 sigma die.
+     - degrades pout and main_pmin on real dice
+     - Four copy devices at 1 to 7.5 with a 6 kohm XRT.
+     - pa_drive at four corners. Mismatch not run after the fix. Open.
+   * - W3
+     - Without drive the loop parks BIAS high, and a carrier that arrives late overshoots by 3.4 to
+       5.8 dB for up to 17 ns.
+     - minor, adds to the wake
+     - None beyond W1.
+     - tx_wake. Open until the tune path lands.

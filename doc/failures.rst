@@ -30,6 +30,27 @@ Output stage
   smaller input coupling cap left the spread at 2.7 dB. The stage is now 9 um, which gives
   -12.4 dBm at tt and -15.3 dBm at ss_hot. The -14 dBm aimed at for tt would leave ss_hot near
   -17 dBm, under the sweep's 1 dB edge loss, so it is not met.
+- **Holding gm did not hold the output.** We changed one factor at a time from ss_hot back to tt in
+  pa_drive: the supplies gave 1.9 dB of the 2.9 dB spread, the MOS corner 0.9 dB, temperature
+  0.3 dB, and the rppd corner of the reference nothing. At a fixed mean stage current the power
+  agreed within 0.25 dB at tt, ss_hot and ss_cold, so the gate bias now comes from a loop that holds
+  the load's mean current. The attempts on the way:
+
+  - an NMOS sink on the load's gate for drain headroom raised every corner alike (2.9 dB apart);
+  - a 6 um stage gave -14.3 dBm at tt and -17.2 dBm at ss_hot;
+  - XRG at 3 and 8 kohm left the spread at 2.8 and 3.0 dB;
+  - copy devices 0.26 and 0.5 um long let the threshold difference between lengths take over
+    (ss_cold 1.1 to 1.8 dB under tt);
+  - a PMOS cascode on the copy pushed it into triode and left 1.0 to 1.2 dB;
+  - the first loop, with 2 pF on BIAS, had not settled 100 ns after the edge at tt;
+  - 1 pF on BIAS gave a 192 ns start at ss_cold;
+  - without the 150 fF on VN, leakage alone started a reference whose start-up was broken in
+    503 ns, so the planted start-up fault was caught only just; the cap stays.
+
+- **The first bias loop had 39 to 49 degrees of phase margin.** A 38 fF filter on the copy node put
+  a second pole near the crossover. It is gone, and XCB is 0.66 pF (pa_loop: 61 to 68 degrees).
+  A single 1 um copy device also spread the output 0.43 dB sigma over ten seeds at ff_hot, so the
+  copy is four devices at 1 to 7.5.
 - **pa_start passed a reference that never started.** The bench measured 90% of the current at the
   end of its own run, so a reference stuck at zero current read 0 ns. It now runs a second copy of
   the stage preset near its running point and times the first copy against that copy's current. A

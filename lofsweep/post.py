@@ -241,6 +241,8 @@ def pa_start(folder):
     if running <= 0:
         raise WaveformError("the PA draws no current at the end of the run from its running state")
     seconds, started = start_time(columns, running)
+    after = columns["time"] >= measure.edge(columns["time"], columns["v(en)"])
+    report("overshoot_pct", 100 * (float(np.max(np.abs(columns["i(vpa)"][after]))) / running - 1))
     report("ibias_running_ua", running * 1e6)
     report("ibias_final_ua", float(np.mean(np.abs(columns["i(vpa)"][tail]))) * 1e6)
     if not started:

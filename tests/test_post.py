@@ -144,6 +144,19 @@ def test_pa_start_time(tmp_path, capsys):
     assert found["start_ns"] == pytest.approx(10 + 50 * np.log(10), abs=0.2)
     assert found["ibias_final_ua"] == pytest.approx(1000, rel=1e-3)
     assert found["ibias_running_ua"] == pytest.approx(1000, rel=1e-6)
+    assert found["overshoot_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_pa_start_overshoot_of_the_bias_loop(tmp_path, capsys):
+    # A second-order step with a damping of 0.6 peaks exp(-pi 0.6 / 0.8) above its final value, 9.48%.
+    t = np.linspace(0, 1e-6, 20001)
+    on = (t - 100e-9).clip(0)
+    omega, damping = 2 * np.pi * 20e6, 0.6
+    shape = 1 - np.exp(-damping * omega * on) * (np.cos(0.8 * omega * on) + damping / 0.8 * np.sin(0.8 * omega * on))
+    write_waves(tmp_path / "pa_start.txt", {"time": t, "v(en)": 1.2 * (t > 100e-9), "i(vpa)": -1e-3 * shape,
+                                            "i(vpb)": -1e-3 + 0 * t})
+    post.pa_start(tmp_path)
+    assert figures(capsys)["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.6 / 0.8), abs=0.05)
 
 
 def test_pa_start_stuck_at_zero_reads_as_the_whole_run(tmp_path, capsys):
