@@ -9,6 +9,7 @@ Ven enx 0 pwl(0 0 10n 0 11n {vdd})
 Ren enx en 1k
 Vdata datax 0 pwl(0 0 12n 0 22n {data_v})
 Rdata datax data 10k
+Cdata data 0 1p
 Vtune vtunex 0 {vtune_v}
 Rtune vtunex vtune 1k
 Vtrim2 trim2x 0 {trim2*vdd}
@@ -27,7 +28,8 @@ Xvco vdd vdd vdd 0 envco vctrl out vco_core
 * RUN
 * Trap stops with "timestep too small" after some 17 us at ff_hot, and gear
 * alone after some 12 us. The 10 Tohm shunts on every node let it through, and
-* they move the comparator inputs by under 0.1 mV in 100 us.
+* they move the comparator inputs by under 0.1 mV in 100 us. Cdata gives the
+* DATA drive a 10 ns edge, and without it gear stopped at 57 us on DATA.
 .option method=gear reltol=1e-4 rshunt=1e13
 .control
 save vctrl

@@ -1,5 +1,5 @@
 * Sub-carrier park: VCTRL against VTUNE at the end of the 200 ns off-time
-.param vtune_v=0.55 upset=0.2
+.param vtune_v=0.45 upset=0.1
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
@@ -20,18 +20,18 @@ Xvco vdd vdd vdd 0 envco vctrl out vco_core
 * UPSET
 * The largest a burst can leave is half the last code's window on VCTRL, with
 * C_int at the same distance on the other side, so Cc holds a whole window.
-* 0.2 V covers code 7 at every corner. EN is low from the start.
+* 0.1 V covers code 7 at every corner (92 mV at ff_hot). EN is low from the start.
 .ic v(vctrl)={vtune_v+upset} v(xsc.tri)={vtune_v-upset} v(xsc.int)={vtune_v-upset}
 
 * RUN
-* VTUNE covers the union of every corner's range, 0.35 to 0.75 V.
+* VTUNE covers the union of every corner's range, 0.15 to 0.80 V.
 .control
 save vctrl vtune
 let worst = 0
-foreach vt 0.35 0.45 0.55 0.6 0.65 0.75
+foreach vt 0.15 0.25 0.35 0.45 0.55 0.65 0.8
   foreach sign 1 -1
     alterparam vtune_v = $vt
-    let up = $sign * 0.2
+    let up = $sign * 0.1
     alterparam upset = $&up
     reset
     tran 0.2n 200n 0 0.5n

@@ -1,5 +1,5 @@
 * Sub-carrier design checks: powered-down current at the input ends, window width at each trim code
-.param vtune_v=0.65 data_v=0 trim2=0 trim1=0 trim0=0 en_v=0
+.param vtune_v=0.45 data_v=0 trim2=0 trim1=0 trim0=0 en_v=0
 
 VDD vdd 0 {vdd}
 Ven enx 0 pwl(0 0 10n 0 11n {en_v*vdd})
@@ -23,7 +23,7 @@ save vdd#branch xsc.vhi xsc.vlo
 
 * POWERED DOWN, EVERY END OF VTUNE, DATA AND TRIM
 let ipd_worst = 0
-foreach vt 0.4 0.93
+foreach vt 0.15 0.8
   foreach dv 0 1
     foreach tr 0 1
       alterparam vtune_v = $vt
@@ -45,9 +45,9 @@ end
 print ipd_worst
 
 * WINDOW AT EACH CODE, RUNNING WITH DATA AT 0
-* The string starts when the park opens, up to 400 ns after EN at ss_hot.
+* The string starts when the park opens, under 100 ns after EN.
 alterparam en_v = 1
-alterparam vtune_v = 0.65
+alterparam vtune_v = 0.45
 alterparam data_v = 0
 foreach code 0 1 2 3 4 5 6 7
   let b2 = floor($code / 4)

@@ -155,9 +155,11 @@ vco_core, schematic sub-carrier and output stage.
    * - T4
      - The best code at tt was code 0, so a corner with more VCO gain had no smaller code.
      - blocks dev05, dev2 at fast corners
-     - The string is scaled 0.74 times from one place. Placing the codes on the measured gain of
-       every corner waits for the converter, whose gain differs.
-     - deviation at every corner. Open: tt picks code 1 (clean-spec run).
+     - The whole trim span is one parameter (window, 0.68), and the code ratios were re-placed
+       with 15 to 18.5% steps. Placing the codes on the gain of every corner waits for the
+       converter, whose gain spread the window's own temperature dependence makes worse.
+     - deviation at tt with the sub-carrier of 2026-12-22 (signoff sim, extracted core of the
+       CI tree): code 4, 617 MHz at 0.5 MHz and 603 MHz at 2 MHz. Open at the other corners.
    * - T5
      - A fixed-rate triangle makes a line spectrum, so -11.4 dBm over 671 MHz reads about
        -36.7 dBm/MHz at 2 MHz, and the output stage took 60% of the power.
@@ -204,7 +206,8 @@ vco_core, schematic sub-carrier and output stage.
      - blocks dev05, dev2, main on real dice
      - The comparator is auto-zeroed while parked, with one loop through all three stages so the
        plates store its whole offset.
-     - dev2_mc over five seeds at tt: 572 to 633 MHz in the CI run of 2026-12-22. Met.
+     - dev2_mc over five seeds at tt: 579 to 642 MHz with the sub-carrier of 2026-12-22 and its
+       park-first sequence (signoff sim at tt, not yet a CI run). Met.
    * - T11
      - The toggle flip-flop missed its second edge at ff_hot, and VCTRL fell to about 0.1 V.
      - blocks main, main_pmin, dev05, dev2 at ff_hot

@@ -87,6 +87,29 @@ Sub-carrier
   nearly off at mid-rail at 1.08 V. Wider plate switches bring it to within 2 mV.
 - **The string drove current into VTUNE during the hold.** It now stays off until the park switches
   open.
+- **Half the window made the comparator's lag show.** With the old comparator, code 0 at ss_cold
+  swung 35.5 mV at 1.93 MHz against 32.2 mV at 0.27 MHz (10%), because its third and fourth
+  stages lagged 5 and 12 ns on a ramp half as steep. Doubled stage tails and a 8.4 kohm lead
+  resistor bring the two rates within 3.4% at every corner (9.7 kohm over-compensated ff_hot by
+  2.5%).
+- **The trim's large step grew at the new scale.** At half the string resistance the 12 and 24 um
+  TRIM2 switches pushed the step from code 3 to 4 to 20.2 to 21.0% at ff_hot and pulled it to 15.1%
+  at ss_cold. They are 48 um now. A first re-placement of the TRIM1 ratio gave 19.6% from code 1 to
+  2 at ss_hot, 0.8 V.
+- **The auto-zero held the triangle 160 to 300 ns after enable.** The sequence now releases the park
+  first, so the triangle starts at 38 to 69 ns while the comparator finishes its auto-zero with every
+  plate on VTUNE. On the way:
+
+  - an AC-coupled XM4 that zeroed itself raised the ff_hot delay to 66 ns and missed edges;
+  - narrow two-step release switches left the auto-zero unsettled at ss_cold (delays of 38 and
+    100 ns);
+  - plates switched on the AZ edge itself left 2 to 3 mV of offset, and a slow AZ edge 1.1 mV of
+    injection mismatch at ff_hot, so the plates move on a delayed edge and AZ has a sharp one.
+
+- **The triangle shrank 7.8% over a 100 us burst at ff_hot.** Gate leakage of the input pair lifted
+  both comparator gates together at about 40 uV/us, and the window follows that common shift. A
+  0.5 um pair brings it to 1.04% (20 us runs: 0.63% with 2 um, 0.35% with 1 um). The full run also
+  stopped with "timestep too small" at 57.3 us on the DATA node until the bench got 1 pF there.
 
 VCO core
 --------

@@ -53,46 +53,46 @@ XMP A GP B VDD sg13_lv_pmos w=1.5u l=0.13u ng=1    ; conducts at mid-rail, 1.08 
 .ends sc_tgw
 
 * ENABLE SEQUENCING
-* ENB and EN2 follow the pin and start the reference. AZ holds the comparator
-* in auto-zero until the reference and the comparator bias have settled, about
-* 160 ns after EN rises at tt (130 ns at ff_hot, 215 ns at ss_cold, 300 ns at
-* ss_hot). PK and RUNP open the park switches 25 to 50 ns after AZ falls, and
-* RST frees the state 30 to 55 ns after that, once the string has settled.
-* Each delay starts from the one before, so the order holds at every corner.
-* All return at once when EN falls.
-.subckt sc_seq VDD VSS EN ENB EN2 AZ PK RUNP RST
+* ENB and EN2 follow the pin and start the reference. Each release below is a
+* copy of the reference current charging a capacitor, so it waits for the
+* reference and scales with the bias of the blocks it releases. PK opens the
+* park switches 40 to 70 ns after EN rises and the triangle starts. AZ ends
+* the auto-zero 35 to 90 ns later, with the plates on VTUNE, and RST frees the
+* state 5 to 20 ns after that, inside the first quarter period at 2 MHz
+* (125 ns). All return at once when EN falls.
+.subckt sc_seq VDD VSS EN VP ENB EN2 AZ PK RUNP RST
 XI1 EN ENB VDD VSS sc_invx
 XI2 ENB EN2 VDD VSS sc_invx
-XI3 EN2 K1 VDD VSS sc_inv
-
-* auto-zero release
-XMKP K3 K1 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1   ; starved, sets the auto-zero time
-XMKN K3 K1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast return when EN falls
-XCK3 K3 VSS cap_cmim w=15.3u l=15.3u                ; 350 fF
-XI4 K3 AZ VDD VSS sc_invx
 
 * park release
-XMQP K5 AZ VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1   ; starved, 25 ns after AZ at tt
-XMQN K5 AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast return when EN falls
-XCK5 K5 VSS cap_cmim w=4.5u l=4.5u                  ; 30 fF
+XMQP K5 VP VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=2  ; 2 fingers of the string mirror, 0.45 uA at tt
+XMQN K5 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCK5 K5 VSS cap_cmim w=2.58u l=2.58u               ; 10 fF
 XI5 K5 PK VDD VSS sc_invx
 XI6 PK RUNP VDD VSS sc_invx
 
+* auto-zero release
+XMKP K3 VP VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=2  ; as XMQP
+XMKN K3 PK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCK3 K3 VSS cap_cmim w=4.9u l=4.9u                 ; 36 fF, sets the auto-zero time
+XI4 K3 AZ1 VDD VSS sc_inv
+XI7 AZ1 AZ2 VDD VSS sc_inv
+XI8 AZ2 AZ VDD VSS sc_invx                           ; sharp edge, so both gates split their injection alike
+
 * state release
-XMDN DL RUNP VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 ; starved, 30 ns after PK at tt
-XMDP DL RUNP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; fast return when EN falls
-XCDL DL VSS cap_cmim w=7.3u l=7.3u                   ; 80 fF, a MOS cap here leaks in park
-XI9 DL D2 VDD VSS sc_inv
-XI10 D2 RST VDD VSS sc_inv
+XMDP DL VP VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=2  ; as XMQP
+XMDN DL AZ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCDL DL VSS cap_cmim w=1.65u l=1.65u               ; 4 fF
+XI9 DL RST VDD VSS sc_inv
 
 XW1 DL VSS cparasitic c=1f
 XW2 ENB VSS cparasitic c=5f
 XW3 EN2 VSS cparasitic c=5f
 XW4 K3 VSS cparasitic c=1f
 XW5 AZ VSS cparasitic c=2f
+XW8 AZ1 VSS cparasitic c=0.5f
 XW6 PK VSS cparasitic c=5f
 XW7 RUNP VSS cparasitic c=5f
-XW8 K1 VSS cparasitic c=1f
 XW9 K5 VSS cparasitic c=1f
 .ends sc_seq
 
@@ -105,7 +105,7 @@ XMP2 VP VP VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=5  ; 5 units of the string mirr
 XMN1 VN VN S1 VSS sg13_lv_nmos w=2u l=0.25u ng=1    ; unit, weak inversion at 1 uA
 XMN2 VP VN SR VSS sg13_lv_nmos w=16u l=0.25u ng=8   ; K = 8 units
 XR1A SR SM VSS rppd w=0.5u l=124.8u b=0             ; R1 with R1B, 77 kohm
-XR1B SM S2 VSS rppd w=0.5u l=25.2u b=0              ; trim0 step
+XR1B SM S2 VSS rppd w=0.5u l=23.9u b=0              ; trim0 step
 XMT0 SM TRIM0 S2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; low Ron against R1
 XMF1 S1 EN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; footers, equal on both sides
 XMF2 S2 EN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; footers, equal on both sides
@@ -128,18 +128,19 @@ XW4 SX VSS cparasitic c=1f
 
 * THRESHOLD STRING
 * Centre on VTUNE, PMOS source into VHI, NMOS sink out of VLO, both from
-* 5-unit copies of the reference. TRIM1 adds 2 units to each end (1.41x),
-* TRIM2 opens the shorts across RUB and RDB (1.98x). The string stays off
-* until the park switches open, so its start-up current never reaches the
-* VTUNE pin while TRI and VCTRL are being tied to it.
-.subckt sc_string VDD VSS VP PK RUNP VTUNE VHI VLO TRIM1 TRIM1B TRIM2 TRIM2B
+* 5-unit copies of the reference. TRIM0 raises the reference 1.18 times,
+* TRIM1 adds 2 units to each end (1.39x) and TRIM2 opens the shorts across
+* RUB and RDB (1.92x), so every code step is 15 to 19% at every corner. The
+* string stays off until the park switches open, so its start-up current never
+* reaches the VTUNE pin while TRI and VCTRL are being tied to it.
+.subckt sc_string VDD VSS VP PK RUNP VTUNE VHI VLO TRIM1 TRIM1B TRIM2 TRIM2B scale=1
 XPT VHI VP PS VDD sg13_lv_pmos w=1.5u l=0.5u ng=5   ; top source, 5 units
-XPTX VHI PX PS VDD sg13_lv_pmos w=0.64u l=0.5u ng=2 ; trim1, 2 units and the CLM loss
+XPTX VHI PX PS VDD sg13_lv_pmos w=0.6u l=0.5u ng=2 ; trim1, 2 units
 XPS PS PK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    ; Ron well under the source's
 XPC ND VP VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=5   ; feeds the sink diode
 XND ND ND VSS VSS sg13_lv_nmos w=2.5u l=2u ng=5     ; 5 units, long L for output resistance
 XNB VLO ND NS VSS sg13_lv_nmos w=2.5u l=2u ng=5     ; bottom sink, 5 units
-XNBX VLO NX NS VSS sg13_lv_nmos w=1.07u l=2u ng=2   ; trim1, 2 units and the CLM loss
+XNBX VLO NX NS VSS sg13_lv_nmos w=1u l=2u ng=2     ; trim1, 2 units
 XNS NS RUNP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; Ron well under the sink's
 
 * trim1 gate switches
@@ -149,17 +150,17 @@ XTN NX ND TRIM1 TRIM1B VDD VSS sc_tg
 XNXD NX TRIM1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; pull only
 
 * string, trim2 segments next to the centre so both shorts sit at VTUNE
-* The four lengths set the absolute window at every code. Scale them together
-* to move the whole trim span, since the code ratios depend only on their
-* proportions.
-XRUA VHI HB VSS rppd w=0.5u l=72.2u b=0              ; 37 kohm, code 0 window 0.09 V
-XRUB HB VTUNE VSS rppd w=0.5u l=74.3u b=0            ; 38 kohm, trim2 step
-XRDB VTUNE LB VSS rppd w=0.5u l=74.3u b=0            ; 38 kohm, trim2 step
-XRDA LB VLO VSS rppd w=0.5u l=72.2u b=0              ; 37 kohm, code 0 window 0.09 V
-XSUN HB TRIM2B VTUNE VSS sg13_lv_nmos w=12u l=0.13u ng=3 ; trim2 ratio within 2% over the corners
-XSUP HB TRIM2 VTUNE VDD sg13_lv_pmos w=24u l=0.13u ng=6 ; trim2 ratio within 2% over the corners
-XSDN LB TRIM2B VTUNE VSS sg13_lv_nmos w=12u l=0.13u ng=3 ; as XSUN
-XSDP LB TRIM2 VTUNE VDD sg13_lv_pmos w=24u l=0.13u ng=6 ; as XSUP
+* The scale parameter (window at the top level) sets the whole trim span, 43
+* to 133 mV at tt. The code ratios depend only on the proportions of the four
+* lengths.
+XRUA VHI HB VSS rppd w=0.5u l={72.2e-6*scale} b=0     ; 19 kohm at scale 0.5
+XRUB HB VTUNE VSS rppd w=0.5u l={67.8e-6*scale} b=0   ; trim2 step
+XRDB VTUNE LB VSS rppd w=0.5u l={67.8e-6*scale} b=0   ; trim2 step
+XRDA LB VLO VSS rppd w=0.5u l={72.2e-6*scale} b=0     ; 19 kohm at scale 0.5
+XSUN HB TRIM2B VTUNE VSS sg13_lv_nmos w=48u l=0.13u ng=12 ; trim2 ratio within 2% over the corners
+XSUP HB TRIM2 VTUNE VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; trim2 ratio within 2% over the corners
+XSDN LB TRIM2B VTUNE VSS sg13_lv_nmos w=48u l=0.13u ng=12 ; as XSUN
+XSDP LB TRIM2 VTUNE VDD sg13_lv_pmos w=48u l=0.13u ng=12 ; as XSUP
 XW1 VHI VSS cparasitic c=3f
 XW2 VLO VSS cparasitic c=3f
 XW3 ND VSS cparasitic c=2f
@@ -168,12 +169,13 @@ XW5 LB VSS cparasitic c=2f
 .ends sc_string
 
 * CHARGE PUMP
-* DATA sets the current through RD. The up and down copies are cascoded,
+* DATA sets the current through RD. RD scales against the string, so a DATA
+* level gives the same rate at any window. The up and down copies are cascoded,
 * because a plain sg13_lv mirror changes by 30% over the INT range even at
 * L = 3u. Both are steered to INT or to the opposite rail and never turn off.
-.subckt sc_pump VDD VSS EN2 ENB VP VN DATA QQ QB INT
+.subckt sc_pump VDD VSS EN2 ENB VP VN DATA QQ QB INT scale=1
 XMD DN DATA SD VSS sg13_lv_nmos w=2u l=1u ng=1      ; DATA gate input
-XRD SD SF VSS rppd w=0.5u l=972u b=0                ; 500 kohm, sets the rate
+XRD SD SF VSS rppd w=0.5u l={972e-6/scale} b=0       ; 1 Mohm at scale 0.5
 XMDF SF EN2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; footer, Ron well under RD
 
 * PMOS mirror, diode taken above its cascode
@@ -224,27 +226,41 @@ XW9 BP VSS cparasitic c=1f
 * INT > VTUNE + (VHI - VLO)/2, discharging when INT < VTUNE - (VHI - VLO)/2.
 * Both sides swap with the state, so the comparator offset and any mismatch
 * between the string currents cancel in the running mean, and INT always
-* joins a plate that already sits near its own voltage.
+* joins a plate that already sits near its own voltage. Every plate sits on
+* VTUNE through the auto-zero, so the triangle may already run. The plates
+* leave VTUNE only after the gates have been let go (AZD).
 .subckt sc_comp VDD VSS EN2 AZ RST QQ QB VN INT VHI VLO VTUNE P
+* plate select
+XNU QQ AZD CU VDD VSS sc_nor2
+XNDN QB AZD CD VDD VSS sc_nor2
+XICU CU CUB VDD VSS sc_inv
+XICD CD CDB VDD VSS sc_inv
+
 * A side
-XTA0U PA0 INT QB QQ VDD VSS sc_tgw
-XTA0D PA0 VLO QQ QB VDD VSS sc_tgw
-XTA3U PA3 VHI QB QQ VDD VSS sc_tgw
-XTA3D PA3 VTUNE QQ QB VDD VSS sc_tgw
-XTA4U PA4 VLO QB QQ VDD VSS sc_tgw
-XTA4D PA4 VTUNE QQ QB VDD VSS sc_tgw
+XTA0U PA0 INT CU CUB VDD VSS sc_tgw
+XTA0D PA0 VLO CD CDB VDD VSS sc_tgw
+XTA0Z PA0 VTUNE AZD AZH VDD VSS sc_tgw
+XTA3U PA3 VHI CU CUB VDD VSS sc_tgw
+XTA3D PA3 VTUNE CD CDB VDD VSS sc_tgw
+XTA3Z PA3 VTUNE AZD AZH VDD VSS sc_tgw
+XTA4U PA4 VLO CU CUB VDD VSS sc_tgw
+XTA4D PA4 VTUNE CD CDB VDD VSS sc_tgw
+XTA4Z PA4 VTUNE AZD AZH VDD VSS sc_tgw
 XCA1 PA0 GA cap_cmim w=4.08u l=4.08u                ; unit plate, 25 fF
 XCA2 PA0 GA cap_cmim w=4.08u l=4.08u                ; unit plate
 XCA3 PA3 GA cap_cmim w=4.08u l=4.08u                ; unit plate
 XCA4 PA4 GA cap_cmim w=4.08u l=4.08u                ; unit plate
 
 * B side
-XTB0U PB0 VHI QB QQ VDD VSS sc_tgw
-XTB0D PB0 INT QQ QB VDD VSS sc_tgw
-XTB3U PB3 VTUNE QB QQ VDD VSS sc_tgw
-XTB3D PB3 VHI QQ QB VDD VSS sc_tgw
-XTB4U PB4 VTUNE QB QQ VDD VSS sc_tgw
-XTB4D PB4 VLO QQ QB VDD VSS sc_tgw
+XTB0U PB0 VHI CU CUB VDD VSS sc_tgw
+XTB0D PB0 INT CD CDB VDD VSS sc_tgw
+XTB0Z PB0 VTUNE AZD AZH VDD VSS sc_tgw
+XTB3U PB3 VTUNE CU CUB VDD VSS sc_tgw
+XTB3D PB3 VHI CD CDB VDD VSS sc_tgw
+XTB3Z PB3 VTUNE AZD AZH VDD VSS sc_tgw
+XTB4U PB4 VTUNE CU CUB VDD VSS sc_tgw
+XTB4D PB4 VLO CD CDB VDD VSS sc_tgw
+XTB4Z PB4 VTUNE AZD AZH VDD VSS sc_tgw
 XCB1 PB0 GB cap_cmim w=4.08u l=4.08u                ; unit plate
 XCB2 PB0 GB cap_cmim w=4.08u l=4.08u                ; unit plate
 XCB3 PB3 GB cap_cmim w=4.08u l=4.08u                ; unit plate
@@ -253,46 +269,58 @@ XCB4 PB4 GB cap_cmim w=4.08u l=4.08u                ; unit plate
 * auto-zero
 * While AZ is high, GA is tied to the drain of its own input device and GB to
 * the single-ended output O3, which closes one loop through all three stages,
-* so the plates store their whole offset. O3 swings to VSS while running, so
-* GB reaches it through two switches whose middle node is held at D1P when AZ
-* is low. Every open switch then sits between nodes near 0.4 V with its gate at
-* VSS, which keeps the leakage at ff_hot orders below that of a switch to VSS.
+* so the plates store their whole offset. Each gate reaches its node through
+* two switches in series. The pair at the gates opens first, while the far
+* ends are still driven, so both gates take nearly the same charge injection.
+* The middle nodes are then held at D1N and D1P, so every open switch sits
+* between nodes near 0.4 V with its gate at VSS, which keeps the leakage at
+* ff_hot orders below that of a switch to VSS. The switches are 1 um wide
+* because 0.3 um ones left GA still moving at the end of the auto-zero at
+* ss_cold.
 XIAZ AZ AZB VDD VSS sc_inv
-XRA GA AZ D1N VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 ; small, matched charge injection
-XRB GB AZ GM VSS sg13_lv_nmos w=0.15u l=0.25u ng=1  ; small, matched charge injection
-XRM GM AZ O3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   ; isolates GM from O3
-XRH GM AZB D1P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds GM near GB while running
+XIAD AZB AZD VDD VSS sc_invd                         ; slow, the plates move after the gates are free
+XIAH AZD AZH VDD VSS sc_inv
+XRA GA AZ GMA VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XRMA GMA AZD D1N VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XRHA GMA AZH D1N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XRB GB AZ GM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XRM GM AZD O3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XRH GM AZH D1P VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XW14 GM VSS cparasitic c=0.5f
+XW15 GMA VSS cparasitic c=0.5f
 
 * own bias rail, so decisions do not kick the reference core
-XBC1 VPC VN VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1  ; about 1 uA, VPC close to VP
-XBC2 VPC VPC VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=5 ; same as the core diode
+XBC1 VPC VN VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1  ; about 2 uA, VPC close to VP
+XBC2 VPC VPC VDD VDD sg13_lv_pmos w=3u l=0.5u ng=10 ; twice the core diode
 XBCU VPC EN2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; park pull, the tails would leak
 
 * preamplifier, two diode-loaded stages
-XMT1 C1 VPC VDD VDD sg13_lv_pmos w=5u l=0.25u ng=2  ; 3.5 uA tail
-XA1 D1N GA C1 VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; offset cancelled, so small and fast
-XB1 D1P GB C1 VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; offset cancelled, so small and fast
-XLA1 D1N D1N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; diode load, low node capacitance
-XLB1 D1P D1P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; diode load, low node capacitance
-XXA1 D1N D1P VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; cross-coupled at 0.6, gain 2.5
-XXB1 D1P D1N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; cross-coupled at 0.6, gain 2.5
-XMT2 C2 VPC VDD VDD sg13_lv_pmos w=5u l=0.25u ng=2  ; 3.5 uA tail
-XA2 D2N D1P C2 VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; as stage 1
-XB2 D2P D1N C2 VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; as stage 1
-XLA2 D2N D2N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as stage 1
-XLB2 D2P D2P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as stage 1
-XXA2 D2N D2P VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as stage 1
-XXB2 D2P D2N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as stage 1
+* The input gates leak into GA and GB together. Over a long burst at ff_hot
+* that lifts both by about 15 uV/us, and the window follows at about 0.8 mV
+* of triangle per mV of that common shift, so the input pair is kept small.
+XMT1 C1 VPC VDD VDD sg13_lv_pmos w=10u l=0.25u ng=4  ; 7 uA tail
+XA1 D1N GA C1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; small gate, its leakage lifts GA and GB
+XB1 D1P GB C1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; small gate, its leakage lifts GA and GB
+XLA1 D1N D1N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; diode load, low node capacitance
+XLB1 D1P D1P VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; diode load, low node capacitance
+XXA1 D1N D1P VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; cross-coupled at 0.6, gain 2.5
+XXB1 D1P D1N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; cross-coupled at 0.6, gain 2.5
+XMT2 C2 VPC VDD VDD sg13_lv_pmos w=10u l=0.25u ng=4  ; 7 uA tail
+XA2 D2N D1P C2 VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as stage 1
+XB2 D2P D1N C2 VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as stage 1
+XLA2 D2N D2N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; as stage 1
+XLB2 D2P D2P VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; as stage 1
+XXA2 D2N D2P VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as stage 1
+XXB2 D2P D2N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as stage 1
 
 * single-ended stage and output
-XMT3 C3 VPC VDD VDD sg13_lv_pmos w=4u l=0.25u ng=2  ; 2.5 uA tail
-XA3 D3 D2P C3 VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; as stage 1
-XB3 O3 D2N C3 VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; as stage 1
-XLA3 D3 D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; mirror load
-XLB3 O3 D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; mirror load
-XM4 O4 O3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; same density as XLB3, trips at balance
-XM4L O4 VPC VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1  ; half of XMT3, balances XM4
+XMT3 C3 VPC VDD VDD sg13_lv_pmos w=8u l=0.25u ng=4  ; 5 uA tail
+XA3 D3 D2P C3 VDD sg13_lv_pmos w=2u l=0.13u ng=2    ; as stage 1
+XB3 O3 D2N C3 VDD sg13_lv_pmos w=2u l=0.13u ng=2    ; as stage 1
+XLA3 D3 D3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; mirror load
+XLB3 O3 D3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; mirror load
+XM4 O4 O3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1  ; same density as XLB3, trips at balance
+XM4L O4 VPC VDD VDD sg13_lv_pmos w=6u l=0.25u ng=3  ; 3/4 of XMT3, balances XM4
 XI4 O4 S VDD VSS sc_inv
 XI5 S SB VDD VSS sc_inv
 XNO SB RST P VDD VSS sc_nor2
@@ -353,21 +381,23 @@ XW7 M2 VSS cparasitic c=0.5f
 
 * TOP
 .subckt subcarrier VDD VSS EN DATA TRIM2 TRIM1 TRIM0 VTUNE VCTRL
-XSEQ VDD VSS EN ENB EN2 AZ PK RUNP RST sc_seq
+.param window=0.68                                   ; trim span, 58 to 178 mV at tt, code 3 or 4 at 5.5 GHz/V
+XSEQ VDD VSS EN VP ENB EN2 AZ PK RUNP RST sc_seq
 XIT1 TRIM1 TRIM1B VDD VSS sc_inv
 XIT2 TRIM2 TRIM2B VDD VSS sc_inv
 
 XREF VDD VSS EN2 ENB TRIM0 VP VN sc_ref
-XSTR VDD VSS VP PK RUNP VTUNE VHI VLO TRIM1 TRIM1B TRIM2 TRIM2B sc_string
-XPMP VDD VSS EN2 ENB VP VN DATA QQ QB INT sc_pump
+XSTR VDD VSS VP PK RUNP VTUNE VHI VLO TRIM1 TRIM1B TRIM2 TRIM2B sc_string scale={window}
+XPMP VDD VSS EN2 ENB VP VN DATA QQ QB INT sc_pump scale={window}
 XCMP VDD VSS EN2 AZ RST QQ QB VN INT VHI VLO VTUNE P sc_comp
 XTFF VDD VSS P RST QQ QB sc_tff
 
 * The pump drives C_int through RZ, and the comparator watches the pump side.
-* The step of I times RZ at every turn cancels the comparator's 5 to 7 ns
-* delay at every rate, while Cc takes the clean triangle from C_int.
+* The step of I times RZ at every turn cancels the part of the comparator's
+* delay that grows with the ramp time (6 ns at ff_hot to 15 ns at ss_cold),
+* while Cc takes the clean triangle from C_int.
 XCI TRI VSS cap_cmim w=25.8u l=25.8u                ; C_int, 1 pF
-XRZ INT TRI VSS rppd w=0.5u l=9u b=0                ; 4.7 kohm, RZ times C_int near the delay
+XRZ INT TRI VSS rppd w=0.5u l=16u b=0               ; 8.4 kohm, RZ times C_int near the delay
 XCC VCTRL TRI cap_cmim w=57.7u l=57.7u              ; Cc, 5 pF, top plate on VCTRL
 XRB VCTRL VTUNE VSS rhigh w=0.5u l=761u b=0         ; Rb, 2.25 Mohm, 14 kHz with Cc
 
