@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_pa_hv ff_hot_pa_lv ss_cold_bcs ff_hot_wcs
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 
-.PHONY: venv test signoff check sim-tt figures layout crossings long-burst clean
+.PHONY: venv test signoff check sim-tt figures layout crossings long-burst tune-path clean
 
 venv: $(VENV)/.installed
 
@@ -45,6 +45,13 @@ crossings: venv
 # 100 US BURST AT FF_HOT, OUTSIDE CI
 long-burst: venv
 	$(SIGNOFF) sim benches/crossings.toml sc_long --corner ff_hot --samples 0 --out build/long-burst
+
+# THE THRESHOLD-FREE TUNE PATH ON ITS SCHEMATIC, OUTSIDE CI UNTIL THE DRAWN CORE FOLLOWS IT
+tune-path: venv
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	    $(SIGNOFF) sim benches/tune_path.toml vco_tune tune_loop --corner $$corner --samples 0 --out build/tune-path/$$corner \
+	        || exit 1; \
+	done
 
 # DATASHEET FIGURES
 figures: venv

@@ -1,0 +1,68 @@
+.subckt tune_converter VDD VSS EN VCTRL GN FB SENSE
+
+* ENABLE INVERTER
+XPE enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XNE enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* REFERENCE
+* Only the amplifier's tails, its followers and the floor hang on it, so its spread over the corners
+* (about two times) never reaches the carrier.
+XPB pb pb VDD VDD sg13_lv_pmos w=1u l=2u ng=1               ; about 0.26 uA at tt
+XRB pb rb VSS rhigh w=0.5u l=680u b=0                       ; 2.2 Mohm
+XNBF rb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; footer, opens the reference when EN is low
+XPBOFF pb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XPNB nb pb VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XNNB nb nb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XNBOFF nb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* PAIR A, DIRECT
+* Serves the upper part of the range, where the NMOS pair has headroom above its tail.
+XNTA ta nb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XNA1 d1 SENSE ea1 VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XNA2 d2 VCTRL ea2 VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XRA1 ea1 ta VSS rhigh w=0.5u l=90u b=0                      ; degeneration, slew rate at low gm
+XRA2 ea2 ta VSS rhigh w=0.5u l=90u b=0
+
+* PAIR B, SHIFTED UP ONE VSG
+* Serves the bottom of the range. The two followers match, so their drops cancel.
+XPF1 VSS SENSE s1 s1 sg13_lv_pmos w=1u l=0.5u ng=1          ; own NWell on its source
+XPF2 VSS VCTRL s2 s2 sg13_lv_pmos w=1u l=0.5u ng=1
+XPK1 s1 pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XPK2 s2 pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XNTB tb nb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XNB1 d1 s1 eb1 VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XNB2 d2 s2 eb2 VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XRB1 eb1 tb VSS rhigh w=0.5u l=90u b=0
+XRB2 eb2 tb VSS rhigh w=0.5u l=90u b=0
+
+* MIRROR LOAD
+XPL1 d1 d1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XPL2 d2 d1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XPD2 d2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1         ; output stage off when EN is low
+
+* OUTPUT STAGE
+* XPR forces SENSE to VCTRL across R, so its current is VCTRL / R with no threshold in it,
+* and XPM hands the same current to the master.
+XPR FB d2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1             ; wide, for headroom at the top at ss_cold
+XPM GN d2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1
+XR FB VSS VSS rppd w=0.5u l=985u b=0                        ; 500 kohm, rppd for its tight corner
+
+* COMPENSATION
+XCM d2 cm cap_cmim w=6u l=6u                                ; Miller, 54 fF
+XRZ cm FB VSS rppd w=0.5u l=360u b=0                        ; nulling resistor
+
+* WAKE KICK
+* The falling enb pulls d2 from VDD most of the way to its running level, because the tails alone
+* need about 300 ns to slew the gates of XPR and XPM.
+XCK d2 enb cap_cmim w=7u l=7u
+
+* FLOOR
+XPF GN pb VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1           ; keeps the bias ratio at the bottom of the range
+
+* MASTER
+* One hundredth of the ring's starving NMOS, with the same length and degeneration.
+XM GN GN sm VSS sg13_lv_nmos w=0.36u l=0.5u ng=1
+XRM sm VSS VSS rppd w=1u l=66u b=0
+XNGOFF GN enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+.ends tune_converter
