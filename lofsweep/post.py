@@ -1,6 +1,7 @@
 """Figures of the deck benches, from the waveforms that each deck wrote in its run folder."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,8 @@ SMOOTHING_CYCLES = 4
 TOP_MARGIN = 0.15        # VCTRL headroom below VDD_OSC that the triangle needs
 LINE_SPAN = 0.15         # half width of the VBP straight-line window around the 3.25 GHz VCTRL
 LINE_LEAST_STEPS = 3
+SETTLED_FRACTION = 0.6   # each step is measured over its last part
+SETTLED_MOST = 60e-9     # a long step, such as the one that holds the wake, is read only at its end
 
 
 def report(name, value):
@@ -33,7 +36,7 @@ def tune_steps(columns, skip_quiet=False):
         raise WaveformError(f"{len(steps)} tune steps found in v(vtune), fewer than 2")
     found = []
     for start, stop, level in steps:
-        start = stop - 0.6 * (stop - start)
+        start = stop - min(SETTLED_FRACTION * (stop - start), SETTLED_MOST)
         try:
             hertz = measure.frequency(t, columns["v(out)"], start, stop)
         except WaveformError:
@@ -50,7 +53,7 @@ def step_averages(columns, name):
     t = columns["time"]
     found = []
     for start, stop, _ in measure.plateaus(t, columns["v(vtune)"], least=10e-9):
-        start = stop - 0.6 * (stop - start)
+        start = stop - min(SETTLED_FRACTION * (stop - start), SETTLED_MOST)
         found.append(measure.average(t, columns[name], start, stop))
     return found
 
@@ -251,7 +254,39 @@ def pa_start(folder):
     report("start_ns", seconds * 1e9)
 
 
-BENCHES = {"vco_tune": vco_tune, "pa_start": pa_start}
+TUNE_LOOP_SHARES = (0, 0.1, 0.2, 0.35, 0.5, 0.75, 1)
+TUNE_LOOP_LINE = re.compile(r"^tune_loop share (\S+) dc_gain (\S+) dB ugf (\S+) Hz margin (\S+) deg$")
+
+
+def tune_loop(folder):
+    """Worst phase margin of the opened tune converter loop over the levels the deck steps through."""
+    log = folder / "run.log"
+    if not log.exists():
+        raise WaveformError(f"{log} is missing")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = TUNE_LOOP_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            share, gain, ugf, margin = (float(value) for value in match.groups())
+        except ValueError:
+            raise WaveformError(f"unparsed tune_loop line: {line.strip()}") from None
+        found[share] = (gain, ugf, margin)
+    missing = [share for share in TUNE_LOOP_SHARES if share not in found]
+    if missing:
+        raise WaveformError(f"tune_loop gives no loop figures at range shares {missing}")
+    for index, share in enumerate(TUNE_LOOP_SHARES):
+        gain, ugf, margin = found[share]
+        report(f"level{index}_dc_gain_db", gain)
+        report(f"level{index}_ugf_mhz", ugf / 1e6)
+        report(f"level{index}_pm_deg", margin)
+    report("pm_deg", min(found[share][2] for share in TUNE_LOOP_SHARES))
+    report("ugf_low_mhz", min(found[share][1] for share in TUNE_LOOP_SHARES) / 1e6)
+    report("ugf_high_mhz", max(found[share][1] for share in TUNE_LOOP_SHARES) / 1e6)
+
+
+BENCHES = {"vco_tune": vco_tune, "pa_start": pa_start, "tune_loop": tune_loop}
 
 
 def main(argv=None):

@@ -245,3 +245,41 @@ def test_quiet_bottom_step_is_counted_and_left_out(tmp_path, capsys):
     assert found["fmin_ghz"] == pytest.approx(2.1, rel=2e-3)
     assert found["tune0_v"] == pytest.approx(0.5)
     assert found["tune0_vbp_v"] == pytest.approx(1.0 - 0.8 * 0.5, abs=1e-3)
+
+
+# TUNE CONVERTER LOOP
+def tune_loop_log(folder, margins, drop=None, garble=None):
+    lines = ["Circuit: tune_loop"]
+    for share, margin in zip(post.TUNE_LOOP_SHARES, margins):
+        if share == drop:
+            continue
+        ugf = "$&ugf_hz" if share == garble else f"{(2 + 10 * share) * 1e6:g}"
+        lines.append(f"tune_loop share {share:g} dc_gain 45.5 dB ugf {ugf} Hz margin {margin} deg")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_tune_loop_worst_margin(tmp_path, capsys):
+    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72, 80])
+    post.tune_loop(tmp_path)
+    found = figures(capsys)
+    assert found["pm_deg"] == pytest.approx(52.5)
+    assert found["ugf_low_mhz"] == pytest.approx(2)
+    assert found["ugf_high_mhz"] == pytest.approx(12)
+    assert found["level2_pm_deg"] == pytest.approx(52.5)
+
+
+def test_tune_loop_missing_level_fails(tmp_path):
+    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72, 80], drop=1)
+    with pytest.raises(post.WaveformError, match="1"):
+        post.tune_loop(tmp_path)
+
+
+def test_tune_loop_unmeasured_crossing_fails(tmp_path):
+    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72, 80], garble=0.5)
+    with pytest.raises(post.WaveformError, match="unparsed"):
+        post.tune_loop(tmp_path)
+
+
+def test_tune_loop_without_log_fails(tmp_path):
+    with pytest.raises(post.WaveformError, match="missing"):
+        post.tune_loop(tmp_path)

@@ -11,8 +11,8 @@ XPB pb pb VDD VDD sg13_lv_pmos w=1u l=2u ng=1               ; about 0.26 uA at t
 XRB pb rb VSS rhigh w=0.5u l=680u b=0                       ; 2.2 Mohm
 XNBF rb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; footer, opens the reference when EN is low
 XPBOFF pb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPNB nb pb VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-XNNB nb nb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XPNB nb pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XNNB nb nb VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1          ; tails run at twice this branch
 XNBOFF nb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * PAIR A, DIRECT
@@ -27,8 +27,8 @@ XRA2 ea2 ta VSS rhigh w=0.5u l=90u b=0
 * Serves the bottom of the range. The two followers match, so their drops cancel.
 XPF1 VSS SENSE s1 s1 sg13_lv_pmos w=1u l=0.5u ng=1          ; own NWell on its source
 XPF2 VSS VCTRL s2 s2 sg13_lv_pmos w=1u l=0.5u ng=1
-XPK1 s1 pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
-XPK2 s2 pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XPK1 s1 pb VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
+XPK2 s2 pb VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
 XNTB tb nb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XNB1 d1 s1 eb1 VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XNB2 d2 s2 eb2 VSS sg13_lv_nmos w=2u l=0.5u ng=1
@@ -62,7 +62,7 @@ XPF GN pb VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1           ; keeps the bias rati
 * MASTER
 * One hundredth of the ring's starving NMOS, with the same length and degeneration.
 XM GN GN sm VSS sg13_lv_nmos w=0.36u l=0.5u ng=1
-XRM sm VSS VSS rppd w=1u l=66u b=0
+XRM sm VSS VSS rppd w=1u l=33u b=0
 XNGOFF GN enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends tune_converter

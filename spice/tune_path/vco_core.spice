@@ -1,7 +1,7 @@
 .include tune_converter.spice
 .include bias_gen.spice
 .include ring_vco.spice
-.include spice/rf_buffer.spice
+.include rf_buffer.spice
 
 .subckt vco_core VDDB VDDR VDDF VSS EN VCTRL OUT
 Xconverter VDDB VSS EN VCTRL gn fb fb tune_converter
