@@ -2,7 +2,8 @@ tune_loop: loop gain of the tune converter, opened between FB and SENSE, over th
 .include spice/tune_path/bias_gen.spice
 .include spice/tune_path/ring_vco.spice
 
-* Levels span the VTUNE range, 0.15 V to VDD_OSC less 0.15 V.
+* Levels span the VTUNE range, 0.15 V to VDD_OSC less 0.15 V. At the top XPR runs out of headroom
+* and the loop stops regulating, so there only its gain at DC is read.
 .param share=0 vc={0.15 + share * (vdd - 0.3)}
 
 * SUPPLIES AND ENABLE
@@ -22,7 +23,7 @@ Xbias vddb 0 en gn vbp bias_gen
 Xring vddr 0 en gn vbp ring ring_vco
 
 .control
-foreach share 0 0.1 0.2 0.35 0.5 0.75 1
+foreach share 0 0.1 0.2 0.35 0.5 0.75
   alterparam share=$share
   reset
   ac dec 40 1k 3g
@@ -37,6 +38,11 @@ foreach share 0 0.1 0.2 0.35 0.5 0.75 1
   echo "tune_loop share $share dc_gain $&gain_dc dB ugf $&ugf_hz Hz margin $&margin deg"
   destroy all
 end
+alterparam share=1
+reset
+ac dec 40 1k 3g
+let top_gain_db = db(-v(fb) / v(sense))
+meas ac top_dc_gain_db find top_gain_db at=1k
 .endc
 
 .end

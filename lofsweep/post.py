@@ -254,12 +254,12 @@ def pa_start(folder):
     report("start_ns", seconds * 1e9)
 
 
-TUNE_LOOP_SHARES = (0, 0.1, 0.2, 0.35, 0.5, 0.75, 1)
+TUNE_LOOP_SHARES = (0, 0.1, 0.2, 0.35, 0.5, 0.75)
 TUNE_LOOP_LINE = re.compile(r"^tune_loop share (\S+) dc_gain (\S+) dB ugf (\S+) Hz margin (\S+) deg$")
 
 
 def tune_loop(folder):
-    """Worst phase margin of the opened tune converter loop over the levels the deck steps through."""
+    """Worst phase margin of the opened tune converter loop over the levels where it regulates."""
     log = folder / "run.log"
     if not log.exists():
         raise WaveformError(f"{log} is missing")

@@ -259,23 +259,23 @@ def tune_loop_log(folder, margins, drop=None, garble=None):
 
 
 def test_tune_loop_worst_margin(tmp_path, capsys):
-    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72, 80])
+    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72])
     post.tune_loop(tmp_path)
     found = figures(capsys)
     assert found["pm_deg"] == pytest.approx(52.5)
     assert found["ugf_low_mhz"] == pytest.approx(2)
-    assert found["ugf_high_mhz"] == pytest.approx(12)
+    assert found["ugf_high_mhz"] == pytest.approx(9.5)
     assert found["level2_pm_deg"] == pytest.approx(52.5)
 
 
 def test_tune_loop_missing_level_fails(tmp_path):
-    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72, 80], drop=1)
-    with pytest.raises(post.WaveformError, match="1"):
+    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72], drop=0.1)
+    with pytest.raises(post.WaveformError, match="0.1"):
         post.tune_loop(tmp_path)
 
 
 def test_tune_loop_unmeasured_crossing_fails(tmp_path):
-    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72, 80], garble=0.5)
+    tune_loop_log(tmp_path, [70, 65, 52.5, 61, 66, 72], garble=0.5)
     with pytest.raises(post.WaveformError, match="unparsed"):
         post.tune_loop(tmp_path)
 

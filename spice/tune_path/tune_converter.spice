@@ -11,6 +11,7 @@ XPB pb pb VDD VDD sg13_lv_pmos w=1u l=2u ng=1               ; about 0.26 uA at t
 XRB pb rb VSS rhigh w=0.5u l=680u b=0                       ; 2.2 Mohm
 XNBF rb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; footer, opens the reference when EN is low
 XPBOFF pb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XCPB pb enb cap_cmim w=4u l=4u                              ; kick, the diode alone needs 150 ns at ss_cold
 XPNB nb pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XNNB nb nb VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1          ; tails run at twice this branch
 XNBOFF nb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -27,8 +28,10 @@ XRA2 ea2 ta VSS rhigh w=0.5u l=90u b=0
 * Serves the bottom of the range. The two followers match, so their drops cancel.
 XPF1 VSS SENSE s1 s1 sg13_lv_pmos w=1u l=0.5u ng=1          ; own NWell on its source
 XPF2 VSS VCTRL s2 s2 sg13_lv_pmos w=1u l=0.5u ng=1
-XPK1 s1 pb VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
-XPK2 s2 pb VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
+XPK1 s1 pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XPK2 s2 pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XPU1 s1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1        ; followers start high and fall fast
+XPU2 s2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNTB tb nb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XNB1 d1 s1 eb1 VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XNB2 d2 s2 eb2 VSS sg13_lv_nmos w=2u l=0.5u ng=1
@@ -51,10 +54,18 @@ XR FB VSS VSS rppd w=0.5u l=985u b=0                        ; 500 kohm, rppd for
 XCM d2 cm cap_cmim w=6u l=6u                                ; Miller, 54 fF
 XRZ cm FB VSS rppd w=0.5u l=360u b=0                        ; nulling resistor
 
-* WAKE KICK
-* The falling enb pulls d2 from VDD most of the way to its running level, because the tails alone
-* need about 300 ns to slew the gates of XPR and XPM.
-XCK d2 enb cap_cmim w=7u l=7u
+* WAKE BOOST
+* For about 60 ns after EN rises, XNXA and XNXB add several microamperes to the tails, so the
+* amplifier slews the gates of XPR and XPM to their running level. bst charges through XRBS, and
+* boost follows EN until bst passes a threshold.
+XCB bst VSS cap_cmim w=8u l=8u
+XRBS VDD rbs VSS rhigh w=0.5u l=120u b=0
+XPRB rbs enb bst VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XNBR bst enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1        ; empties bst while EN is low
+XPBS boost bst EN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XNBS boost bst VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XNXA ta boost VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+XNXB tb boost VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 
 * FLOOR
 XPF GN pb VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1           ; keeps the bias ratio at the bottom of the range
