@@ -334,7 +334,9 @@ run. The state column names the run of this tree that covers each case.
      - blocks settle at ss_cold; misses the 100 ns aim of the bias and ring
      - Drive the master's gate both ways, kick the amplifier's output below its final level at
        every corner, and give the converter 6 MHz or more of unity-gain frequency.
-     - tx_wake and a wake figure of vco_tune at every corner. Open.
+     - tx_wake and a wake figure of vco_tune at every corner. Open: the rebuilt converter's
+       carrier comes within 0.3% in 150 to 250 ns (design deck at the 3.25 GHz point), with 2.3 to
+       19 MHz of unity-gain frequency (tune_loop, make tune-path, schematic).
    * - V2
      - The stability bench must sweep VTUNE. The first working copy had 9 to 17 degrees at 0.6 V
        at tt and ss_cold and oscillated at ff_hot, 0.6 V (feedback node 50 to 125 mV peak to
@@ -342,25 +344,29 @@ run. The state column names the run of this tree that covers each case.
      - the specification's stability requirement
      - tune_loop opens both loops at the range ends and its middle at every corner and prints
        the least margin.
-     - tune_loop at every corner. Open until the converter lands.
+     - tune_loop at every corner (make tune-path, schematic): 53 to 98 degrees over six levels,
+       and the master is a plain diode, so there is one loop. Open until the converter lands.
    * - V3
      - The note's range of 0.20 to 0.75 V gives 3.58 GHz at ss_hot on the schematic, about
        3.47 GHz after the 3% that extraction takes.
      - blocks cover_high at ss_hot
      - The stated range runs from 0.20 V to VDD_OSC less 0.15 V, as vco_tune and pd_leak run it.
-     - vco_tune at every corner, extracted. Open.
+     - vco_tune at every corner, extracted. Open: the rebuilt core gives 3.80 and 3.83 GHz at
+       ss_cold and ss_hot on the schematic (make tune-path).
    * - V4
      - The bias generator took 8.24% of the ring's current at ff_hot, 0.2 V, and 8.05% on one of
        ten seeds at tt, because its fixed currents grow with supply where the ring's is least.
      - blocks bias_ratio and bias_ratio_mc
      - Budget the fixed currents at the ff_hot bottom with 1% kept for mismatch.
-     - vco_tune at every corner and over ten seeds. Open.
+     - vco_tune at every corner and over ten seeds. Open: 7.3% at ff_hot on the schematic
+       (make tune-path); the seeds are not run.
    * - V5
      - The master's degeneration drops 7 mV at the range bottom, not 0.1 V, and ten seeds at tt,
        0.2 V spread the ring current by 7.7% sigma (1.89 to 2.36 GHz).
      - degrades the mismatch rows' margin
      - A master of four times the area, or degeneration that holds at the bottom.
-     - cover_low_mc, bias_ratio_mc. Open.
+     - cover_low_mc, bias_ratio_mc. Open: the rebuilt core halves the degeneration for speed at
+       the ss top, and its seeds are not run.
    * - V6
      - At half today's window the comparator's residue gives about 10% of deviation spread, and
        with 19% trim steps a die can land at 489 to 710 MHz.
@@ -372,13 +378,17 @@ run. The state column names the run of this tree that covers each case.
        0 V at the ss top (first working copy only).
      - blocked cover_high at ss
      - The buffer is DC-coupled again.
-     - vco_tune at ss_cold and ss_hot. Open until the core lands.
+     - vco_tune at ss_cold and ss_hot. The rebuilt core's buffer is DC-coupled (make tune-path,
+       schematic). Open until the core lands.
    * - V8
      - Below about 0.3 V at ss_cold the input followers of the first working copy cut off (error
        -32 mV at 0.21 V).
      - minor, the ss_cold channel sits high in the range
      - Longer followers, to be checked at 0.2 V.
-     - tune_loop and vco_tune at ss_cold. Open.
+     - tune_loop and vco_tune at ss_cold. The rebuilt core feeds pair B through PMOS followers
+       and holds SENSE within 2 to 7 mV of VCTRL from 0.15 to 0.55 V at every corner (DC sweep of
+       a design deck, schematic). Above 0.6 V pair B's followers run out of headroom and SENSE
+       sits up to 113 mV high (ss_hot, 0.9 V), where the ring is at its top at ss. Open.
    * - W1
      - The output stage's bias loop had no stability figure, and opened at XMC's gate without
        drive it had 39 to 49 degrees, with 12 to 16% overshoot to a step on BIAS.

@@ -169,6 +169,34 @@ VCO core
 
   The bottom of the range stays at 3.7 GHz at tt and 6.3 GHz at ff_hot, because the ring's
   frequency at a fixed current spreads 2.3 times from ss_hot to ff_hot.
+- **The rebuilt converter met five faults before it regulated** (design decks, schematic):
+
+  - tails copied from the output stage's own diode made a relaxation oscillation at tt, because an
+    overshoot shut the output stage and the tails with it, and the feedback node then fell through
+    R for 30 ns before the amplifier woke; the tails come from a fixed reference now;
+  - a PMOS-input pair driving the PMOS output devices could not lift its output above the pair's
+    tail, and the feedback node stuck at 0.63 V with VCTRL at 0.15 V; the pairs are NMOS with a
+    PMOS mirror load, pair B fed through PMOS followers;
+  - a series R-C on the amplifier's output against the 5 MHz pole of R gave negative margin at
+    every corner; Miller compensation from the amplifier's output to the feedback node with a
+    nulling resistor gives 53 to 98 degrees;
+  - 2 um output PMOS ran out of headroom at 0.8 V at tt, and they are 8 um;
+  - the first power-down state left the followers' sources at VSS, so after EN the amplifier drove
+    the wrong way for 125 ns at ss_cold while they charged; they are parked at VDD now.
+
+- **The converter's wake took 320 to 360 ns.** The tails alone slew the output PMOS gates, and a
+  kick cap on the amplifier's output overshot the feedback node to 1.1 to 1.3 V. A 60 ns tail boost,
+  the parked followers and a kick on the reference bring it to 150 to 250 ns. The one-shot first
+  held its boost for the whole run, because its charging switch took EN for its gate in place of
+  enb. A smaller rail cap on the ring (100 to 150 fF) changed nothing, so the tail that is left is
+  the loop's own settling.
+- **The ring topped at 3.61 GHz at ss_cold.** The buffer's first inverter and the starving
+  devices' drop cost 7% and 6% against the ring alone (4.13 GHz). A 0.6 um by 0.3 um first buffer
+  inverter and half the starving degeneration bring 3.80 GHz. 24 um starving NMOS with a 0.72 um
+  master reached 3.85 GHz but doubled the tune slope at tt to 8.6 GHz/V, for a reason not traced,
+  and were put back.
+- **The fixed bias put the ff_hot bottom near 10%.** The reference branches grow with supply where
+  the ring's current is least. Halving the second reference branch and a smaller floor give 7.3%.
 - **A width written as ``w={expr}u`` is in metres.** ngspice drops the unit after a brace
   expression, which gave -15 A and an 8 m capacitor in a scratch deck. Widths are written as
   ``w={expr*1e-6}``.

@@ -156,30 +156,90 @@ by its runs before it replaces the direct drive.
 - The supply current of bias_gen counts the converter, the followers and the master, and stays
   under the 8% of the ring's current (about 3% planned).
 
-First cut of the revision
--------------------------
+The built converter
+-------------------
 
-A first cut of the revised converter was simulated in design runs on the schematic, outside the
-tree's circuits, at the four corners. It is not in ``spice/`` yet, because it does not close
-coverage.
+The converter is built as a revision of vco_core in ``spice/tune_path/`` and runs on its schematic
+at the four corners through ``make tune-path`` (benches ``tune_curve.sp`` and ``tune_loop.sp``
+with the configuration ``benches/tune_path.toml``). It stays outside CI, and the drawn core keeps
+the direct drive, until the layout follows it.
 
-- The amplifier cannot drive the master with its source on R: that needs VCTRL plus VGS, about
-  1.2 V, at its gate, above VDD_OSC at ss_cold. The amplifier therefore drives a small NMOS stage
-  into a PMOS diode, and two matched, degenerated PMOS copies push VCTRL / R into R (250 kohm) and
-  the same current into the diode-connected master.
-- The converter tracks VCTRL within 4 mV over the middle and top of the range at every corner
-  (9.6 mV at 0.20 V at ff_hot), with 80 degrees or more of phase margin (0.3 pF and 31 kohm of
-  compensation), takes 3.8 to 4.8% of the ring's current and 0.26 uA powered down at ff_hot.
-- The ring has one 48 um by 0.3 um starving NMOS a stage with 247 ohm of degeneration, at 100 to 1
-  from the master, and smaller inverters. It reaches 3.63 and 3.58 GHz at 0.75 V at ss_cold and
-  ss_hot.
-- At the same starving current the ring runs 2.3 times faster at ff_hot than at ss_hot (5.84
-  against 2.46 GHz at about 85 uA), not the 1.4 times that the plan assumed. So the bottom of the
-  range gives 3.7 GHz at tt and 6.3 GHz at ff_hot, and cover_low fails there. A current span of
-  3.75 to 1 divided by the rppd corner cannot cover 2.3 times of ring spread.
-- The wake takes 180 to 270 ns against the 100 ns aim, because the converter's nodes are slow at
-  their low currents.
+- Two NMOS pairs share a PMOS mirror load. Pair A takes VCTRL and SENSE directly and serves the
+  upper part of the range. Pair B takes them through matched PMOS source followers, one VSG up, and
+  serves the bottom. Each input device has 290 kohm of rhigh in its source, which keeps the slew
+  rate up at a low transconductance.
+- The pair's output drives two matched 8 um PMOS. XPR pushes VCTRL / R into R (985 um of rppd,
+  500 kohm), and XPM hands the same current to the master, a 0.36 um NMOS with the ring's starving
+  length and degeneration. Miller compensation (54 fF with 183 kohm of nulling resistance) runs
+  from the pair's output to SENSE.
+- A small PMOS copy of the reference adds a floor to the master, which keeps the bias ratio in
+  hand at the bottom of the range.
+- The ring's three inverters share one starved rail on each side. The lower rail carries 300 fF,
+  so the ring's mean current is the starving current and the carrier follows current. The starving
+  NMOS are 100 times the master.
+- bias_gen takes the master's gate in place of VCTRL and keeps the choked branch, so VBP follows
+  VDD less the master's gate voltage and falls near VSS at the top of the range.
+- On the enable edge a 60 ns one-shot adds tail current, the followers start from VDD, and the
+  falling enb kicks the reference, so the carrier comes within 0.3% of final 150 to 250 ns after
+  EN (design deck at the 3.25 GHz point, ss_cold the slowest).
 
-The next step is a ring whose frequency at a fixed current spreads less over the corners (its
-inverters, not its starving devices, set the speed at ss), or a converter whose transconductance
-tracks that spread, for example through R of a kind whose corner moves with the MOS.
+Schematic runs of ``make tune-path`` on 2026-12-22 (VTUNE 0.15 V to VDD_OSC less 0.15 V, twelve
+steps of 100 ns after a 300 ns first step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest carrier
+     - Highest carrier
+     - VCTRL of 3.25 GHz
+     - VCO gain at 3.25 GHz
+     - Bias ratio
+     - Least phase margin
+   * - tt
+     - 2.14 GHz
+     - 5.79 GHz
+     - 0.295 V
+     - 4.8 GHz/V
+     - 4.6%
+     - 69 degrees
+   * - ss_cold
+     - 2.24 GHz
+     - 3.80 GHz
+     - 0.378 V
+     - 2.3 GHz/V
+     - 4.5%
+     - 82 degrees
+   * - ss_hot
+     - 2.00 GHz
+     - 3.83 GHz
+     - 0.400 V
+     - 2.2 GHz/V
+     - 5.6%
+     - 69 degrees
+   * - ff_hot
+     - 2.44 GHz
+     - 8.30 GHz
+     - 0.244 V
+     - 7.0 GHz/V
+     - 7.3%
+     - 53 degrees
+
+A DC sweep of the same schematic holds SENSE within 2 to 7 mV of VCTRL from 0.15 to 0.55 V at
+every corner. Above 0.6 V pair B's followers run out of headroom and SENSE sits up to 113 mV high
+(ss_hot, 0.9 V), which only reaches the carrier where the ring is at its top at ss.
+
+The loop's unity-gain frequency is 2.3 to 19 MHz where it regulates. Near VDD_OSC less 0.15 V the
+output PMOS run out of headroom and the loop stops regulating at tt, ss_hot and ff_hot (DC loop
+gain -9 to -31 dB there). The carrier stays monotonic, because the ring is already at its top at
+ss and far above the channel at tt and ff.
+
+What is still open:
+
+- The drawn core, and with it every figure after extraction. The ss tops have 8.6% over the
+  3.5 GHz row on the schematic.
+- The trim placement. At ss the 3.25 GHz point lies at 85% of the ring's top, so the gain there is
+  2.2 to 2.3 GHz/V against 7.0 GHz/V at ff_hot. Together with the sub-carrier's PTAT window this
+  asks for about 4.7 times of code range against the 3.05 times built.
+- The bias ratio at ff_hot (7.3%) keeps less than the 1% for mismatch that the review asks for.
+- The wake, 150 to 250 ns against the 100 ns aim of the bias and ring.
