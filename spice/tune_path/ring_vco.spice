@@ -1,9 +1,5 @@
 .subckt ring_vco VDD VSS EN GN VBP OUT
 
-* ENABLE INVERTER
-XPEN enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XNEN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-
 * RAILS
 * The three inverters share one starved rail on each side. XCVG holds the lower rail, so the
 * ring's mean current is the starving current and the carrier follows current, not thresholds.
@@ -29,7 +25,9 @@ XNS3 vg GN s3 VSS sg13_lv_nmos w=12u l=0.5u ng=2
 XRD3 s3 VSS VSS rppd w=1u l=1u b=0
 
 * POWER-DOWN STATE
-XPUP OUT EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNDN out2 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Both rails are off, so the ring is parked high. A node pulled low against one pulled high would
+* feed the top rail backwards through an inverter PMOS.
+XPUP OUT EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1         ; node driving the buffer high
+XPUP2 out2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 .ends ring_vco

@@ -26,8 +26,9 @@ XRA2 ea2 ta VSS rhigh w=0.5u l=90u b=0
 
 * PAIR B, SHIFTED UP ONE VSG
 * Serves the bottom of the range. The two followers match, so their drops cancel.
-XPF1 VSS SENSE s1 s1 sg13_lv_pmos w=1u l=0.5u ng=1          ; own NWell on its source
-XPF2 VSS VCTRL s2 s2 sg13_lv_pmos w=1u l=0.5u ng=1
+XPF1 fd SENSE s1 s1 sg13_lv_pmos w=1u l=0.5u ng=1           ; own NWell on its source
+XPF2 fd VCTRL s2 s2 sg13_lv_pmos w=1u l=0.5u ng=1
+XNFD fd EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1          ; footer, the parked followers draw nothing
 XPK1 s1 pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XPK2 s2 pb VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XPU1 s1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1        ; followers start high and fall fast
