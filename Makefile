@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_pa_hv ff_hot_pa_lv ss_cold_bcs ff_hot_wcs
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 
-.PHONY: venv test signoff check sim-tt figures layout crossings long-burst tune-path clean
+.PHONY: venv test signoff check sim-tt figures layout crossings long-burst tune-path layout-tune-path clean
 
 venv: $(VENV)/.installed
 
@@ -46,12 +46,17 @@ crossings: venv
 long-burst: venv
 	$(SIGNOFF) sim benches/crossings.toml sc_long --corner ff_hot --samples 0 --out build/long-burst
 
-# THE THRESHOLD-FREE TUNE PATH ON ITS SCHEMATIC, OUTSIDE CI UNTIL THE DRAWN CORE FOLLOWS IT
-tune-path: venv
+# THE THRESHOLD-FREE TUNE PATH, SCHEMATIC AND DRAWN, OUTSIDE CI UNTIL IT REPLACES THE CORE
+tune-path: venv layout-tune-path
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	    $(SIGNOFF) sim benches/tune_path.toml vco_tune tune_loop --corner $$corner --samples 0 --out build/tune-path/$$corner \
 	        || exit 1; \
 	done
+	$(SIGNOFF) run benches/tune_path_core.toml
+
+layout-tune-path:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core_tune_path.py -rd output=build/gds/vco_core_tune_path.gds
 
 # DATASHEET FIGURES
 figures: venv

@@ -197,6 +197,28 @@ VCO core
   and were put back.
 - **The fixed bias put the ff_hot bottom near 10%.** The reference branches grow with supply where
   the ring's current is least. Halving the second reference branch and a smaller floor give 7.3%.
+- **The shared rails leaked 65 uA powered down.** The ring's power-down state pulled its output
+  node high and out2 low. With one top rail for all three stages, the pulled-up node fed the top rail
+  backwards through the last stage's PMOS, and the second stage's PMOS then fought the pull-down
+  (pd_leak at ff_hot, 153 uA with the parked followers' own path). The ring is now parked with both
+  nodes high, so every node and both rails float high with no path to VSS, and the parked followers
+  sit over a footer: 0.93 uA at ff_hot.
+- **The tune staircase read the carrier about 7% high at tt.** Each step of VCTRL needs charge on
+  the feedback node's Miller and resistor capacitance, and XPM hands the same charge to the master,
+  so the master's gate overshoots and settles with a tail of about 40 ns. With 100 ns steps the
+  deviation bench's tune curve put 3.25 GHz at 0.279 V, while the whole transmitter, settled,
+  needs 0.323 V (schematic, tt). The deviation model then gave 547 MHz at code 3 against 682 MHz
+  measured in the main run. A 300 ns step removes about 2% of it. Open: the master needs a faster
+  gate or the feedback node less capacitance.
+- **The drawn revision ran 38% slow at tt.** The first drawing of the revised core topped out at
+  3.53 GHz extracted against 5.6 to 5.8 GHz on the schematic, at the same ring current. Each ring
+  node carries 5 to 8 fF of wiring, about half of it coupling between nodes, against a few fF of
+  device capacitance on the small inverters. A schematic ring with 3 fF added on each node tops out
+  at 3.0 GHz at ss_cold with these inverters and at 3.3 GHz with 4 um by 3 um ones (starving devices
+  fully on, before the bias generator's 6%), so no sizing of a three-stage inverter ring with this
+  buffer reaches 3.5 GHz at ss_cold once it is drawn. Two pseudo-differential stages with
+  cross-coupled latches, whose period is four stage delays, gave 3.25 GHz at best under the same
+  load and latched with latches under 0.6 of the main inverters.
 - **A width written as ``w={expr}u`` is in metres.** ngspice drops the unit after a brace
   expression, which gave -15 A and an 8 m capacitor in a scratch deck. Widths are written as
   ``w={expr*1e-6}``.

@@ -234,12 +234,44 @@ output PMOS run out of headroom and the loop stops regulating at tt, ss_hot and 
 gain -9 to -31 dB there). The carrier stays monotonic, because the ring is already at its top at
 ss and far above the channel at tt and ff.
 
+The drawn revision
+------------------
+
+``layout/vco_core_tune_path.py`` draws the revision from the kit's PCells (65.3 um by 177.0 um,
+most of it the long resistors drawn as 40 um segments in series), and ``make tune-path`` checks it
+with ``benches/tune_path_core.toml``: zero DRC errors and an LVS match. It is a first drawing, kept
+outside CI beside the drawn core. Its extracted ring tops out at 3.53 GHz at tt against 5.6 to
+5.8 GHz on the schematic at the same ring current, because each ring node carries 5 to 8 fF of
+wiring against a few fF of device capacitance on the small inverters.
+
+That result bounds the ring itself. A schematic ring with the starving devices fully on and 3 fF
+added on each node reaches 3.0 GHz at ss_cold with today's inverters and 3.3 GHz with 4 um by 3 um
+ones, before the bias generator's 6%. The old drawn core, with 7 um inverters, reached 3.24 GHz
+there. A three-stage ring of inverters with this buffer therefore cannot reach the 3.5 GHz row at
+ss_cold once it is drawn, whatever drives its current. A ring whose period is four stage delays
+does not help either: two pseudo-differential stages with cross-coupled loads on the same rails and
+the same 3 fF a node run at 3.25 GHz at best at ss_cold (4 um by 3 um inverters, latches at 0.6 of
+their size), and with weaker latches they stop in a latched state. So the ss top looks out of
+reach for a drawn ring at 1.08 V, and the best drawn figure stays the old core's 3.24 GHz.
+
+Settling of the master
+----------------------
+
+Each step of VCTRL needs charge on the feedback node (the Miller cap and the resistor's own
+capacitance), and XPM hands the same charge to the master, so the master's gate overshoots and
+settles with a tail of about 40 ns. The tune staircase therefore reads high: at tt the deviation
+bench's curve put 3.25 GHz at 0.279 V, while the whole transmitter, settled, needs 0.323 V. The
+deviation model then gave 547 MHz at code 3 where the main run measured 682 MHz (schematic, tt,
+tx_main through ``signoff sim``). The same tail sets the 150 to 250 ns wake.
+
 What is still open:
 
-- The drawn core, and with it every figure after extraction. The ss tops have 8.6% over the
-  3.5 GHz row on the schematic.
+- The ring's speed once drawn (above), which keeps cover_high open at both ss corners.
+- The master's settling, which biases the tune curves and the deviation model.
 - The trim placement. At ss the 3.25 GHz point lies at 85% of the ring's top, so the gain there is
   2.2 to 2.3 GHz/V against 7.0 GHz/V at ff_hot. Together with the sub-carrier's PTAT window this
-  asks for about 4.7 times of code range against the 3.05 times built.
+  asks for about 4.7 times of code range against the 3.05 times built. A window that does not
+  follow temperature (the PTAT current plus a VGS / R share) would ask for about 3.1 times, with tt
+  near code 2, and one code would then serve ss from -20 to 85 C.
 - The bias ratio at ff_hot (7.3%) keeps less than the 1% for mismatch that the review asks for.
 - The wake, 150 to 250 ns against the 100 ns aim of the bias and ring.

@@ -1,0 +1,647 @@
+import math
+import os
+
+import pya
+
+# DEVICE SIZES
+# name, type, w, l, ng as in spice/tune_path/tune_converter.spice, bias_gen.spice, ring_vco.spice and
+# rf_buffer.spice. One row serves all three ring stages (XP, XN, XNS, XRD), and the buffer's
+# XP1..XN3 are XBP1..XBN3 here. Resistors and capacitors have ng 1.
+SIZES = [
+    # tune converter
+    ("XPE", "pmos", "0.5u", "0.13u", 1),
+    ("XNE", "nmos", "0.3u", "0.13u", 1),
+    ("XPB", "pmos", "1u", "2u", 1),
+    ("XRB", "rhigh", "0.5u", "680u", 1),
+    ("XNBF", "nmos", "0.5u", "0.13u", 1),
+    ("XPBOFF", "pmos", "0.3u", "0.13u", 1),
+    ("XCPB", "cmim", "4u", "4u", 1),
+    ("XPNB", "pmos", "0.5u", "2u", 1),
+    ("XNNB", "nmos", "0.5u", "2u", 1),
+    ("XNBOFF", "nmos", "0.3u", "0.13u", 1),
+    ("XNTA", "nmos", "1u", "2u", 1),
+    ("XNA1", "nmos", "2u", "0.5u", 1),
+    ("XNA2", "nmos", "2u", "0.5u", 1),
+    ("XRA1", "rhigh", "0.5u", "90u", 1),
+    ("XRA2", "rhigh", "0.5u", "90u", 1),
+    ("XPF1", "pmos", "1u", "0.5u", 1),
+    ("XPF2", "pmos", "1u", "0.5u", 1),
+    ("XNFD", "nmos", "0.5u", "0.13u", 1),
+    ("XPK1", "pmos", "0.5u", "2u", 1),
+    ("XPK2", "pmos", "0.5u", "2u", 1),
+    ("XPU1", "pmos", "0.3u", "0.13u", 1),
+    ("XPU2", "pmos", "0.3u", "0.13u", 1),
+    ("XNTB", "nmos", "1u", "2u", 1),
+    ("XNB1", "nmos", "2u", "0.5u", 1),
+    ("XNB2", "nmos", "2u", "0.5u", 1),
+    ("XRB1", "rhigh", "0.5u", "90u", 1),
+    ("XRB2", "rhigh", "0.5u", "90u", 1),
+    ("XPL1", "pmos", "1u", "1u", 1),
+    ("XPL2", "pmos", "1u", "1u", 1),
+    ("XPD2", "pmos", "0.3u", "0.13u", 1),
+    ("XPR", "pmos", "8u", "0.5u", 1),
+    ("XPM", "pmos", "8u", "0.5u", 1),
+    ("XR", "rppd", "0.5u", "985u", 1),
+    ("XCM", "cmim", "6u", "6u", 1),
+    ("XRZ", "rppd", "0.5u", "360u", 1),
+    ("XCB", "cmim", "8u", "8u", 1),
+    ("XRBS", "rhigh", "0.5u", "120u", 1),
+    ("XPRB", "pmos", "0.5u", "0.13u", 1),
+    ("XNBR", "nmos", "0.3u", "0.13u", 1),
+    ("XPBS", "pmos", "0.5u", "0.13u", 1),
+    ("XNBS", "nmos", "0.3u", "0.13u", 1),
+    ("XNXA", "nmos", "0.3u", "2u", 1),
+    ("XNXB", "nmos", "0.3u", "2u", 1),
+    ("XPF", "pmos", "0.15u", "4u", 1),
+    ("XM", "nmos", "0.36u", "0.5u", 1),
+    ("XRM", "rppd", "1u", "33u", 1),
+    ("XNGOFF", "nmos", "0.3u", "0.13u", 1),
+    # bias
+    ("XPTOP", "pmos", "0.3u", "0.5u", 1),
+    ("XPCH", "pmos", "0.15u", "1u", 1),
+    ("XNCTRL", "nmos", "0.36u", "0.5u", 1),
+    ("XRC", "rppd", "1u", "33u", 1),
+    ("XPOFF", "pmos", "0.5u", "0.13u", 1),
+    # ring
+    ("XPS", "pmos", "30u", "0.13u", 6),
+    ("XCVG", "cmim", "14u", "14u", 1),
+    ("XP", "pmos", "2u", "0.13u", 2),
+    ("XN", "nmos", "1.5u", "0.13u", 2),
+    ("XNS", "nmos", "12u", "0.5u", 2),
+    ("XRD", "rppd", "1u", "1u", 1),
+    ("XPUP", "pmos", "0.3u", "0.13u", 1),
+    ("XPUP2", "pmos", "0.3u", "0.13u", 1),
+    # buffer
+    ("XBP1", "pmos", "0.6u", "0.13u", 1),
+    ("XBN1", "nmos", "0.3u", "0.13u", 1),
+    ("XBP2", "pmos", "1.4u", "0.13u", 2),
+    ("XBN2", "nmos", "0.7u", "0.13u", 1),
+    ("XBP3", "pmos", "4u", "0.13u", 2),
+    ("XBN3", "nmos", "2u", "0.13u", 1),
+]
+SIZE = {row[0]: row[1:] for row in SIZES}
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# SPACINGS
+GATE_EXT = 0.45       # gate bar stub beyond the active, where the gate riser drops
+DEVICE_GAP = 0.6      # gate riser to the next device
+TRACK = 0.45          # channel track pitch on Metal2
+RING_PITCH = 1.8      # ring node tracks, wide apart because the nodes swing against each other
+MARGIN = 0.7          # row edge to the nearest track
+SPINE_PITCH = 0.5     # Metal4 spines left of the rows
+WELL_GAP = 3.2        # NWells on different nets, wide for NBL.c between their ntaps
+RESISTOR_GAP = 1.5
+SEGMENT_SPACE = 0.85  # SalBlock space (Sal.b) between segments
+
+output = globals().get("output", "build/gds/vco_core_tune_path.gds")
+png = globals().get("png", None)
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("vco_core")
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+shapes = []           # (layer, box, net) of every drawn conductor, for the net check
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(name, x0, y0, x1, y1, net=None):
+    box = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(layer[name]).insert(box)
+    if name in SPACE:
+        shapes.append((name, box, net))
+    return box
+
+
+def wire(name, net, x0, y0, x1, y1, width=0.2):
+    half = width / 2
+    return rect(name, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
+
+
+pcells = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def record(cell, x, y, net):
+    for shape in cell.each_shape(layer["Metal1"]):
+        shapes.append(("Metal1", shape.dbbox().moved(pya.DVector(x, y)), net))
+
+
+# stretch moves the inner pads up or down, away from a neighbouring bar
+def via(bottom, top_name, x, y, net, stretch=0.0):
+    if METALS.index(bottom) > METALS.index(top_name):
+        bottom, top_name = top_name, bottom
+    cell = pcell("via_stack", b_layer=bottom, t_layer=top_name, vn_columns=1, vn_rows=1)
+    place(cell, x, y)
+    first, last = METALS.index(bottom), METALS.index(top_name)
+    for index in range(first, min(last, 4) + 1):
+        name = METALS[index]
+        if first < index < last:
+            # isolated inner pads grow to the minimum metal area
+            low, high = y - 0.26 + stretch, y + 0.26 + stretch
+            rect(name, x - 0.145, min(low, y - 0.105), x + 0.145, max(high, y + 0.105), net)
+        else:
+            rect(name, x - 0.145, y - 0.105, x + 0.145, y + 0.105, net)
+
+
+def label(net, x, y):
+    top.shapes(layout.layer(10, 2)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(layout.layer(10, 25)).insert(pya.DText(net, x, y))
+
+
+# DEVICES
+# Every device is drawn with its origin at the row's base line. Each terminal becomes a tap,
+# (net, x, y, layer, stretch, direction), that a Metal3 riser takes to a track in the channel
+# above or below the row.
+class Mos:
+    def __init__(self, name, nets, into=None):
+        self.kind, w, l, ng = SIZE[name]
+        self.drain, self.gate_net, self.source = nets
+        self.into = into or {}
+        self.cell = pcell(self.kind, w=w, l=l, ng=ng)
+        strips, fingers = set(), set()
+        for shape in self.cell.each_shape(layer["Metal1"]):
+            box = shape.dbbox()
+            strips.add(round(box.center().x, 3))
+            self.ws, self.strip_low, self.strip_high = box.height(), box.bottom, box.top
+        for shape in self.cell.each_shape(layer["GatPoly"]):
+            box = shape.dbbox()
+            fingers.add((round(box.left, 3), round(box.right, 3)))
+            self.poly_top = box.top
+        # narrow devices have their strips close under the finger ends, so the gate bar moves up
+        self.gate_base = max(self.poly_top, self.strip_high + 0.16)
+        self.strips = sorted(strips)
+        self.fingers = sorted(fingers)
+        self.width = self.strips[-1] + 0.15
+        self.gate_u = self.width + GATE_EXT
+        self.extent = self.gate_u + 0.145
+        self.bottom, self.top = -0.55, self.gate_base + 0.47
+        self.x = 0.0
+
+    def draw(self, y, direction):
+        x, ws, bar = self.x, self.ws, self.gate_base
+        place(self.cell, x, y)
+        record(self.cell, x, y, None)
+        strips = {"S": self.strips[0::2], "D": self.strips[1::2]}
+        for index, su in enumerate(self.strips):
+            net = self.source if index % 2 == 0 else self.drain
+            strip = pya.DBox(x + su - 0.08, y + self.strip_low, x + su + 0.08, y + self.strip_high)
+            shapes.append(("Metal1", strip, net))
+
+        # gate bar over the fingers, out to the riser
+        centres = [(a + b) / 2 for a, b in self.fingers]
+        left = min(centres[0] - 0.15, self.fingers[0][0])
+        right = max(centres[-1] + 0.15, self.fingers[-1][1])
+        rect("GatPoly", x + left, y + self.poly_top, x + right, y + bar + 0.3)
+        for cx in centres:
+            rect("Cont", x + cx - 0.08, y + bar + 0.07, x + cx + 0.08, y + bar + 0.23)
+        rect("Metal1", x + centres[0] - 0.13, y + bar + 0.02, x + self.gate_u + 0.145, y + bar + 0.28, self.gate_net)
+        taps = [(self.gate_net, x + self.gate_u, y + bar + 0.15, "Metal1", 0.0, self.into.get("G", direction))]
+
+        # sources low and drains high, each joined by a Metal2 bar when there are several
+        for terminal, net in (("S", self.source), ("D", self.drain)):
+            us = strips[terminal]
+            if ws >= 0.74:
+                v = 0.16 if terminal == "S" else ws - 0.16
+            elif terminal == "S" and len(self.strips) > 2:
+                # no room for two bars on short fingers, so the source bar runs under the active
+                v = -0.35
+                for su in us:
+                    rect("Metal1", x + su - 0.08, y + v - 0.105, x + su + 0.08, y + self.strip_low, net)
+            else:
+                v = min((self.strip_low + self.strip_high) / 2, bar + 0.02 - 0.18 - 0.105)
+            stretch = -0.155 if terminal == "S" else 0.155
+            if len(us) > 1:
+                for su in us:
+                    via("Metal1", "Metal2", x + su, y + v, net)
+                rect("Metal2", x + us[0] - 0.145, y + v - 0.105, x + us[-1] + 0.145, y + v + 0.105, net)
+                taps.append((net, x + us[0], y + v, "Metal2", 0.0, self.into.get(terminal, direction)))
+            else:
+                if ws < 0.74:
+                    # short strips grow down, away from the gate, to the minimum Metal1 area
+                    rect("Metal1", x + us[0] - 0.145, y + v - 0.3, x + us[0] + 0.145, y + v + 0.105, net)
+                taps.append((net, x + us[0], y + v, "Metal1", stretch, self.into.get(terminal, direction)))
+        return taps
+
+    def active(self, y):
+        return pya.DBox(self.x, y, self.x + self.width, y + self.ws)
+
+
+# ntap1 or ptap1, 1 um wide for NBL.a
+class Tap:
+    def __init__(self, kind, net):
+        self.kind, self.net = kind, net
+        self.cell = pcell(kind, w="1u", l="0.78u")
+        self.extent, self.width, self.ws = 1.0, 1.0, 0.78
+        self.bottom, self.top = -0.3, 1.1
+        self.x = 0.0
+
+    def draw(self, y, direction):
+        place(self.cell, self.x, y)
+        record(self.cell, self.x, y, self.net)
+        return [(self.net, self.x + 0.5, y + 0.39, "Metal1", 0.0, direction)]
+
+    def active(self, y):
+        return pya.DBox(self.x, y, self.x + 1.0, y + 0.78)
+
+
+# segments in series, joined at alternate ends
+class Resistor:
+    def __init__(self, name, nets, longest):
+        kind, w, l, _ = SIZE[name]
+        self.nets = nets
+        width, length = float(w[:-1]), float(l[:-1])
+        count = 1 if length <= longest else 2 * math.ceil(length / (2 * longest))
+        self.cell = pcell(kind, w=w, l="%gu" % snap(length / count), b=0)
+        self.count, self.pitch = count, width + SEGMENT_SPACE
+        self.heads = sorted((shape.dbbox() for shape in self.cell.each_shape(layer["Metal1"])),
+                            key=lambda box: box.bottom)
+        self.extent = (count - 1) * self.pitch + width
+        self.bottom, self.top = -0.62, self.heads[1].top + 0.2
+        self.x = 0.0
+
+    def draw(self, y, direction):
+        nets = ["%s_%d" % (self.nets[0], index) for index in range(self.count - 1)]
+        nets = [self.nets[0]] + nets + [self.nets[1]]
+        for index in range(self.count):
+            x = self.x + index * self.pitch
+            place(self.cell, x, y)
+            for end, head in enumerate(self.heads):
+                shapes.append(("Metal1", head.moved(pya.DVector(x, y)), nets[index + (end ^ index % 2)]))
+        for index in range(self.count - 1):
+            head = self.heads[1 - index % 2]
+            x = self.x + index * self.pitch
+            rect("Metal1", x + head.left, y + head.bottom, x + self.pitch + head.right, y + head.top,
+                 "%s_%d" % (self.nets[0], index))
+        first, last = self.heads[0], self.heads[self.count % 2 == 1]
+        x_last = self.x + (self.count - 1) * self.pitch
+        return [(self.nets[0], self.x + first.center().x, y + first.center().y, "Metal1", 0.0, "down"),
+                (self.nets[1], x_last + last.center().x, y + last.center().y, "Metal1", 0.0,
+                 "up" if self.count % 2 else "down")]
+
+
+# MIM, bottom plate tab on the left, top plate strap on the right
+class Capacitor:
+    def __init__(self, name, nets):
+        _, w, l, _ = SIZE[name]
+        self.nets = nets      # top plate, bottom plate
+        self.cell = pcell("cmim", w=w, l=l)
+        plate = self.cell.dbbox_per_layer(layout.layer(36, 0))
+        self.size = plate.width()
+        self.extent = plate.width() + 1.2
+        self.bottom, self.top = -2.6, plate.height() + 0.6
+        self.x = 0.0
+
+    def draw(self, y, direction):
+        x, size = self.x + 0.6, self.size
+        place(self.cell, x, y)
+        rect("Metal5", x - 0.6, y - 2.2, x + 0.6, y - 0.55, self.nets[1])
+        via("Metal3", "Metal5", x, y - 1.8, self.nets[1])
+        strap = x + size - 1.3
+        rect("TopMetal1", strap - 0.82, y - 2.2, strap + 0.82, y + 1.5)     # 1.64 um, TM1.a
+        via("Metal3", "TopMetal1", strap, y - 1.38, self.nets[0])
+        return [(self.nets[1], x, y - 1.8, "Metal3", 0.0, "down"),
+                (self.nets[0], strap, y - 1.38, "Metal3", 0.0, "down")]
+
+
+class Row:
+    def __init__(self, direction):
+        self.direction = direction
+        self.items, self.wells = [], []
+        self.cursor = 0.0
+
+    def add(self, item, x=None, gap=DEVICE_GAP):
+        item.x = self.cursor if x is None else x
+        self.items.append(item)
+        self.cursor = item.x + item.extent + gap
+        return item
+
+    def well(self, net, items):
+        self.wells.append((net, items))
+
+    @property
+    def bottom(self):
+        return min(item.bottom for item in self.items)
+
+    @property
+    def top(self):
+        return max(item.top for item in self.items)
+
+    def draw(self, y):
+        self.y = y
+        taps = []
+        for item in self.items:
+            taps += item.draw(y, self.direction)
+        for net, items in self.wells:
+            box = pya.DBox()
+            for item in items:
+                box += item.active(y).enlarged(0.31, 0.31)
+            if min(box.width(), box.height()) >= 3.0:
+                # a well this large gets a generated nBuLay, which must cover the ntaps' own (NBL.a)
+                for item in items:
+                    if isinstance(item, Tap):
+                        box += item.active(y).enlarged(1.25, 1.25)
+            rect("NWell", box.left, box.bottom, box.right, box.top)
+        return taps
+
+
+# FLOOR PLAN, BOTTOM UP
+# The converter's resistors, capacitors and transistors come first, then the ring's starving NMOS
+# with the master, the choke copy and the rail capacitor, and the ring and buffer on top.
+LONGEST = 40.0        # resistor segment length
+rows = []
+
+# long resistors of the converter
+row = Row("down")
+row.add(Resistor("XR", ("fb", "VSS"), LONGEST), gap=RESISTOR_GAP)
+row.add(Resistor("XRZ", ("cm", "fb"), LONGEST), gap=RESISTOR_GAP)
+row.add(Resistor("XRBS", ("VDDB", "rbs"), LONGEST), gap=RESISTOR_GAP)
+rows.append(row)
+
+row = Row("down")
+row.add(Resistor("XRB", ("pb", "rb"), LONGEST), gap=RESISTOR_GAP)
+for name, nets in (("XRA1", ("ea1", "ta")), ("XRA2", ("ea2", "ta")), ("XRB1", ("eb1", "tb")), ("XRB2", ("eb2", "tb")),
+                   ("XRC", ("sc", "VSS")), ("XRM", ("sm", "VSS"))):
+    row.add(Resistor(name, nets, LONGEST), gap=RESISTOR_GAP)
+rows.append(row)
+
+# converter capacitors, the compensation under the amplifier to keep d2 short, and the wake boost
+row = Row("down")
+for name, nets in (("XCM", ("d2", "cm")), ("XCPB", ("pb", "tune_enb")), ("XCB", ("bst", "VSS"))):
+    row.add(Capacitor(name, nets), gap=2.0)
+row.add(Tap("ptap1", "VSS"))
+for name, nets in (("XNBR", ("bst", "tune_enb", "VSS")), ("XNBS", ("boost", "bst", "VSS")),
+                   ("XNXA", ("ta", "boost", "VSS")), ("XNXB", ("tb", "boost", "VSS"))):
+    row.add(Mos(name, nets))
+row.add(Tap("ptap1", "VSS"))
+rows.append(row)
+
+# converter NMOS
+row = Row("down")
+row.add(Tap("ptap1", "VSS"))
+for name, nets in (("XNE", ("tune_enb", "EN", "VSS")), ("XNBF", ("rb", "EN", "VSS")), ("XNNB", ("nb", "nb", "VSS")),
+                   ("XNBOFF", ("nb", "tune_enb", "VSS")), ("XNTA", ("ta", "nb", "VSS")),
+                   ("XNA1", ("d1", "fb", "ea1")), ("XNA2", ("d2", "VCTRL", "ea2")), ("XNTB", ("tb", "nb", "VSS")),
+                   ("XNB1", ("d1", "s1", "eb1")), ("XNB2", ("d2", "s2", "eb2")), ("XNGOFF", ("gn", "tune_enb", "VSS")),
+                   ("XNFD", ("fd", "EN", "VSS"))):
+    row.add(Mos(name, nets))
+row.add(Tap("ptap1", "VSS"))
+
+# the followers, each in a well on its own source
+for name, gate, source in (("XPF1", "fb", "s1"), ("XPF2", "VCTRL", "s2")):
+    row.cursor += WELL_GAP
+    group = [row.add(Tap("ntap1", source)), row.add(Mos(name, ("fd", gate, source)))]
+    row.well(source, group)
+rows.append(row)
+
+# converter PMOS
+row = Row("down")
+group = [row.add(Tap("ntap1", "VDDB"))]
+for name, nets in (("XPE", ("tune_enb", "EN", "VDDB")), ("XPB", ("pb", "pb", "VDDB")), ("XPBOFF", ("pb", "EN", "VDDB")),
+                   ("XPNB", ("nb", "pb", "VDDB")), ("XPK1", ("s1", "pb", "VDDB")), ("XPK2", ("s2", "pb", "VDDB")),
+                   ("XPU1", ("s1", "EN", "VDDB")), ("XPU2", ("s2", "EN", "VDDB")), ("", "VDDB"),
+                   ("XPL1", ("d1", "d1", "VDDB")), ("XPL2", ("d2", "d1", "VDDB")), ("XPD2", ("d2", "EN", "VDDB")),
+                   ("XPR", ("fb", "d2", "VDDB")), ("XPM", ("gn", "d2", "VDDB")), ("XPF", ("gn", "pb", "VDDB")),
+                   ("XPRB", ("rbs", "tune_enb", "bst")), ("XPBS", ("boost", "bst", "EN")), ("", "VDDB")):
+    group.append(row.add(Mos(name, nets) if name else Tap("ntap1", nets)))
+row.well("VDDB", group)
+rows.append(row)
+
+# starving NMOS, then the choke copy and the master beside them
+row = Row("down")
+row.add(Tap("ptap1", "VSS"))
+for k in range(3):
+    row.add(Resistor("XRD", ("deg%d" % (k + 1), "VSS"), LONGEST), gap=RESISTOR_GAP)
+for k in range(3):
+    row.add(Mos("XNS", ("vg", "gn", "deg%d" % (k + 1))))
+row.add(Mos("XNCTRL", ("vbp", "gn", "sc")))
+row.add(Mos("XM", ("gn", "gn", "sm")))
+row.add(Tap("ptap1", "VSS"), gap=2.0)
+row.add(Capacitor("XCVG", ("vg", "VSS")))
+rows.append(row)
+
+# RING AND BUFFER
+# The stage columns put each PMOS right over its NMOS, both with their drain and gate risers on
+# the same x, so every ring node is one track fed by two equal risers.
+ring = ["out1", "out2", "ring"]
+buffer = [("mid1", "ring"), ("mid2", "mid1"), ("OUT", "mid2")]
+column = {"G": "up", "D": "up"}
+
+lower = Row("down")
+upper = Row("up")
+
+
+def columns(pairs):
+    x = max(lower.cursor, upper.cursor)
+    for pmos, nmos in pairs:
+        gate = max(pmos.width, nmos.width) + GATE_EXT
+        pmos.gate_u = nmos.gate_u = gate
+        pmos.extent = nmos.extent = gate + 0.145
+        upper.add(pmos, x=x)
+        lower.add(nmos, x=x)
+        x = upper.cursor
+    return [pair[0] for pair in pairs]
+
+
+# buffer first, its last stage outermost, so that the ring node reaches its input at once
+lower.add(Tap("ptap1", "VSS"))
+buffer_well = [upper.add(Tap("ntap1", "VDDF"))]
+stages = [(Mos("XBP%d" % (k + 1), (out, node, "VDDF"), into={"G": "down", "D": "down"}),
+           Mos("XBN%d" % (k + 1), (out, node, "VSS"), into=column)) for k, (out, node) in enumerate(buffer)]
+buffer_well += columns(stages[::-1])
+upper.well("VDDF", buffer_well)
+
+# pulls of the power-down state, then the stages
+upper.cursor += WELL_GAP
+ring_well = [upper.add(Mos("XPUP", ("ring", "EN", "VDDR"), into={"D": "down"})),
+             upper.add(Mos("XPUP2", ("out2", "EN", "VDDR"), into={"D": "down"}))]
+stages = []
+for k in range(3):
+    node_in = ring[(k - 1) % 3]
+    stages.append((Mos("XP", (ring[k], node_in, "top"), into={"G": "down", "D": "down"}),
+                   Mos("XN", (ring[k], node_in, "vg"), into=column)))
+ring_well += columns(stages)
+lower.add(Tap("ptap1", "VSS"))
+ring_well.append(upper.add(Tap("ntap1", "VDDR")))
+ring_well.append(upper.add(Mos("XPS", ("top", "vbp", "VDDR"))))
+upper.well("VDDR", ring_well)
+
+# choked branch of the bias beside the starving PMOS
+upper.cursor += WELL_GAP
+bias_well = [upper.add(Mos(name, nets)) for name, nets in (
+    ("XPTOP", ("upper", "gn", "VDDB")), ("XPCH", ("vbp", "vbp", "upper")), ("XPOFF", ("vbp", "EN", "VDDB")))]
+bias_well.append(upper.add(Tap("ntap1", "VDDB")))
+upper.well("VDDB", bias_well)
+rows += [lower, upper]
+
+
+# CHANNELS
+# Channel k lies under row k. Tracks fed only from below sit lowest and tracks fed only from
+# above highest, so risers from the two rows never meet.
+taps_by_row = []
+channel_nets = [dict() for _ in range(len(rows) + 1)]
+
+# a dry run on a scratch cell gives every tap
+scratch = layout.create_cell("scratch")
+real_top, top = top, scratch
+for row in rows:
+    taps_by_row.append(row.draw(0.0))
+top = real_top
+layout.delete_cell(scratch.cell_index())
+del shapes[:]
+
+for index, taps in enumerate(taps_by_row):
+    for net, x, y, name, stretch, direction in taps:
+        channel = index if direction == "down" else index + 1
+        sides = channel_nets[channel].setdefault(net, set())
+        sides.add("above" if direction == "down" else "below")
+
+order = {net: position for position, net in enumerate(ring + [node for node, _ in buffer])}
+tracks = []
+for nets in channel_nets:
+    def rank(net):
+        sides = nets[net]
+        group = 0 if sides == {"below"} else (1 if len(sides) == 2 else 2)
+        return group, order.get(net, -1), net
+    tracks.append(sorted(nets, key=rank))
+
+# heights, with three free tracks on either side of every ring node against coupling
+y = 0.0
+track_y = []
+for index, nets in enumerate(tracks):
+    levels, level = {}, y + MARGIN - TRACK
+    for k, net in enumerate(nets):
+        level += RING_PITCH if k and (net in ring or nets[k - 1] in ring) else TRACK
+        levels[net] = level
+    track_y.append(levels)
+    if index < len(rows):
+        rows[index].y = max(level, y + MARGIN) + MARGIN - rows[index].bottom
+        y = rows[index].y + rows[index].top
+
+# DRAW THE ROWS AND THEIR RISERS
+ends = [dict() for _ in channel_nets]
+landings = {}
+for index, row in enumerate(rows):
+    for net, x, y, name, stretch, direction in row.draw(row.y):
+        channel = index if direction == "down" else index + 1
+        level = track_y[channel][net]
+        wire("Metal3", net, x, y, x, level)
+        if name != "Metal3":
+            via(name, "Metal3", x, y, net, stretch)
+        # risers of one net that land close together share a via
+        near = [other for other in landings.get((channel, net), []) if abs(other - x) < 0.6]
+        if near:
+            wire("Metal3", net, x, level, near[0], level, 0.21)
+        else:
+            via("Metal3", "Metal2", x, level, net)
+            landings.setdefault((channel, net), []).append(x)
+        low, high = ends[channel].get(net, (x, x))
+        ends[channel][net] = (min(low, x), max(high, x))
+
+# ring nodes run the same span
+ring_channel = ends[rows.index(upper)]
+low = min(ring_channel[net][0] for net in ring)
+high = max(ring_channel[net][1] for net in ring)
+for net in ring:
+    ring_channel[net] = (low, high)
+
+# SPINES
+# A net with tracks in several channels joins them on a Metal4 spine left of the rows.
+spread = {}
+for channel, nets in enumerate(channel_nets):
+    for net in nets:
+        spread.setdefault(net, []).append(channel)
+spans = {}
+for net, channels in spread.items():
+    if len(channels) > 1:
+        levels = [track_y[channel][net] for channel in channels]
+        spans[net] = (min(levels), max(levels))
+
+# spines that do not overlap share a column
+spine_x, column_free = {}, []
+for net in sorted(spans, key=lambda net: spans[net]):
+    low, high = spans[net]
+    slot = next((k for k, free in enumerate(column_free) if free < low - 1.0), len(column_free))
+    if slot == len(column_free):
+        column_free.append(high)
+    column_free[slot] = high
+    spine_x[net] = -1.0 - slot * SPINE_PITCH
+for channel, nets in enumerate(ends):
+    for net, (low, high) in nets.items():
+        level = track_y[channel][net]
+        if net in spine_x:
+            low = spine_x[net]
+            via("Metal2", "Metal4", low, level, net)
+        wire("Metal2", net, low - 0.1, level, max(high, low + 0.6) + 0.1, level)
+for net, x in spine_x.items():
+    wire("Metal4", net, x, spans[net][0], x, spans[net][1])
+
+# PORTS
+for net in ("VDDB", "VDDR", "VDDF", "VSS", "EN", "VCTRL", "OUT"):
+    channel = spread[net][0]
+    low, high = ends[channel][net]
+    x = spine_x.get(net, low)
+    label(net, x + 0.4, track_y[channel][net])
+
+
+# NET CHECK
+def distance(a, b):
+    dx = max(0.0, b.left - a.right, a.left - b.right)
+    dy = max(0.0, b.bottom - a.top, a.bottom - b.top)
+    return math.hypot(dx, dy)
+
+
+problems = 0
+by_layer = {}
+for name, box, net in shapes:
+    by_layer.setdefault(name, []).append((box, net))
+for name, items in by_layer.items():
+    items.sort(key=lambda item: item[0].left)
+    for index, (a, net_a) in enumerate(items):
+        for b, net_b in items[index + 1:]:
+            if b.left > a.right + 1.0:
+                break
+            if net_a and net_b and net_a != net_b and distance(a, b) < SPACE[name] - 1e-6:
+                problems += 1
+                if problems <= 40:
+                    print("%s: %s %s against %s %s" % (name, net_a, a, net_b, b))
+print("net check: %d problems" % problems)
+
+layout.write(output)
+print("wrote %s, %.1f x %.1f um" % (output, top.dbbox().width(), top.dbbox().height()))
+
+# PICTURE
+if png:
+    view = pya.LayoutView()
+    view.load_layout(output, 0)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    box = top.dbbox()
+    scale = 900 / max(box.width(), box.height())
+    view.save_image(png, int(box.width() * scale), int(box.height() * scale))

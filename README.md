@@ -66,16 +66,22 @@ corner), recorded by `make crossings` in `doc/crossings.rst`. There too only cov
 
 ## The tune path
 
-VCTRL drives the ring's starving NMOS directly, so the carrier follows the NMOS threshold, which is
-about 0.2 V lower at ff_hot than at ss_cold. Over the stated VTUNE range (0.25 V to VDD_OSC less
-0.15 V) the carrier therefore starts at 3.7 GHz at ff_hot and tops out at 3.2 GHz at the slow
-corners, and eight sizings of this path could not close both ends (`doc/failures.rst`). Every row
-that is open at the corners follows from this. We planned a converter that forces VCTRL across a
-resistor with no threshold in the path, reviewed it before building (cases U1 to U12 of
-`doc/design_review.rst`), and simulated a first cut in design runs. It reaches the ss top with
-80 degrees of phase margin, but the ring's frequency at a fixed current spreads 2.3 times from
-ss_hot to ff_hot, so the bottom of the range is still too fast at tt and ff_hot. The plan, its
-review and the first cut are in `doc/tune_path.rst`.
+In the drawn core VCTRL drives the ring's starving NMOS directly, so the carrier follows the NMOS
+threshold, which is about 0.2 V lower at ff_hot than at ss_cold. Over the stated VTUNE range (0.25 V
+to VDD_OSC less 0.15 V) the carrier therefore starts at 3.7 GHz at ff_hot and tops out at 3.2 GHz at
+the slow corners, and eight sizings of this path could not close both ends (`doc/failures.rst`).
+Every row that is open at the corners follows from this.
+
+A revision of vco_core with a threshold-free converter is built in `spice/tune_path/` and runs
+outside CI through `make tune-path`. An amplifier forces VCTRL across 500 kohm of rppd, a copy of
+that current feeds a master NMOS, and the ring's three inverters share starved rails whose current
+is 100 times the master's. On the schematic it covers every corner over 0.15 V to VDD_OSC less
+0.15 V (2.00 to 2.44 GHz at the bottom, 3.80 and 3.83 GHz at the ss tops, 4.6 to 7.3% bias ratio,
+53 degrees or more of loop phase margin). It is not in the core yet. Its first drawing
+(`layout/vco_core_tune_path.py`, DRC-clean and LVS-matched) tops out at 3.53 GHz at tt extracted,
+because the wiring on each ring node outweighs the small inverters, and a three-stage inverter ring
+with this buffer cannot reach 3.5 GHz at ss_cold once drawn. The master's slow settling also reads
+the tune curve high. The note `doc/tune_path.rst` holds the design, its runs and what is open.
 
 ## The choked bias
 
@@ -118,7 +124,9 @@ run):
 
 Other targets: `make layout` draws vco_core into `build/gds/`, `make figures` remakes the bias
 transfer figure, `make crossings` runs the crossings and writes `doc/crossings.rst`, and
-`make long-burst` runs a 100 us burst at ff_hot.
+`make long-burst` runs a 100 us burst at ff_hot. `make tune-path` draws the tune-path revision of
+vco_core and runs its tune curve and loop at four corners on the schematic (about 5 minutes on
+four cores), then its drawn checks and its tune curve on the extracted revision (about 15 minutes).
 
 The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, KLayout, Magic,
 Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `make` builds a Python venv with numpy, scipy,
@@ -141,11 +149,11 @@ every finger as a transistor of its own.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block: `subcarrier`, `vco_core` (with `bias_gen`, `ring_vco`, `rf_buffer`), `pa`, and the top `lofsweep_tx` |
-| `benches/` | ngspice decks, the bodies that the command benches include, the L-match fixture `lmatch.spice`, and `crossings.toml` for the runs outside CI |
+| `spice/` | one subcircuit a block: `subcarrier`, `vco_core` (with `bias_gen`, `ring_vco`, `rf_buffer`), `pa`, and the top `lofsweep_tx`; `spice/tune_path/` holds the revision of vco_core with the tune converter |
+| `benches/` | ngspice decks, the bodies that the command benches include, the L-match fixture `lmatch.spice`, and `crossings.toml`, `tune_path.toml` and `tune_path_core.toml` for the runs outside CI |
 | `lofsweep/` | measurement: frequency from interpolated crossings, power from an FFT, settling, the trim choice, the command benches, the crossing report and the bias figure |
 | `tests/` | pytest cases of the measurement, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `layout/` | `vco_core.py`, the drawn core from the kit's PCells |
+| `layout/` | `vco_core.py`, the drawn core from the kit's PCells, and `vco_core_tune_path.py`, the first drawing of its revision |
 | `signoff/` | the configurations `lofsweep.toml` (models) and `vco_core.toml` (analog), the copies of the locked limits, and `pending` |
 | `doc/` | the review table, the failure notes, the tune-path note, the crossing runs and the figures |
 
