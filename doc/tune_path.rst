@@ -242,7 +242,32 @@ most of it the long resistors drawn as 40 um segments in series), and ``make tun
 with ``benches/tune_path_core.toml``: zero DRC errors and an LVS match. It is a first drawing, kept
 outside CI beside the drawn core. Its extracted ring tops out at 3.53 GHz at tt against 5.6 to
 5.8 GHz on the schematic at the same ring current, because each ring node carries 5 to 8 fF of
-wiring against a few fF of device capacitance on the small inverters.
+wiring against a few fF of device capacitance on the small inverters. ``make tune-path`` on
+2026-12-22, extracted (each vco_tune run about 14 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest carrier
+     - Highest carrier
+     - Bias ratio
+   * - tt
+     - 0.87 GHz
+     - 3.53 GHz
+     - 5.9%
+   * - ss_cold
+     - 1.70 GHz
+     - 2.24 GHz
+     - 4.5%
+   * - ss_hot
+     - 1.20 GHz
+     - 2.26 GHz
+     - 5.5%
+   * - ff_hot
+     - 1.69 GHz
+     - 5.21 GHz
+     - 7.8%
 
 That result bounds the ring itself. A schematic ring with the starving devices fully on and 3 fF
 added on each node reaches 3.0 GHz at ss_cold with today's inverters and 3.3 GHz with 4 um by 3 um
