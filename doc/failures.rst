@@ -218,7 +218,9 @@ VCO core
   fully on, before the bias generator's 6%), so no sizing of a three-stage inverter ring with this
   buffer reaches 3.5 GHz at ss_cold once it is drawn. Two pseudo-differential stages with
   cross-coupled latches, whose period is four stage delays, gave 3.25 GHz at best under the same
-  load and latched with latches under 0.6 of the main inverters.
+  load and latched with latches under 0.6 of the main inverters. The ring alone, with no buffer,
+  reaches 3.39 GHz at ss_cold with 3 fF a node, and with 2 fF a node and the light buffer 3.49 GHz,
+  both with the starving devices fully on.
 - **A width written as ``w={expr}u`` is in metres.** ngspice drops the unit after a brace
   expression, which gave -15 A and an 8 m capacitor in a scratch deck. Widths are written as
   ``w={expr*1e-6}``.
