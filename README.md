@@ -80,8 +80,8 @@ is 100 times the master's. On the schematic it covers every corner over 0.15 V t
 53 degrees or more of loop phase margin). It is not in the core yet. Its first drawing
 (`layout/vco_core_tune_path.py`, DRC-clean and LVS-matched) tops out at 3.53 GHz at tt and
 2.24 GHz at ss_cold extracted, because the wiring on each ring node outweighs the small inverters,
-and our runs show that no three-stage inverter ring with this buffer reaches 3.5 GHz at ss_cold
-once drawn. The master's slow settling also reads
+and schematic sweeps with 2 to 3 fF of wiring on each ring node show that no three-stage inverter
+ring with this buffer reaches 3.5 GHz at ss_cold once drawn. The master's slow settling also reads
 the tune curve high. The note `doc/tune_path.rst` holds the design, its runs and what is open.
 
 ## The choked bias
@@ -126,8 +126,9 @@ run):
 Other targets: `make layout` draws vco_core into `build/gds/`, `make figures` remakes the bias
 transfer figure, `make crossings` runs the crossings and writes `doc/crossings.rst`, and
 `make long-burst` runs a 100 us burst at ff_hot. `make tune-path` draws the tune-path revision of
-vco_core and runs its tune curve and loop at four corners on the schematic (about 5 minutes on
-four cores), then its drawn checks and its tune curve on the extracted revision (14 CPU-minutes a corner).
+vco_core and runs its tune curve and loop at four corners on the schematic (2 to 3 CPU-minutes a
+corner), then its drawn checks and its tune curve on the extracted revision (14 CPU-minutes a
+corner).
 
 The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, KLayout, Magic,
 Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `make` builds a Python venv with numpy, scipy,
