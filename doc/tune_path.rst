@@ -289,6 +289,24 @@ bench's curve put 3.25 GHz at 0.279 V, while the whole transmitter, settled, nee
 deviation model then gave 547 MHz at code 3 where the main run measured 682 MHz (schematic, tt,
 tx_main through ``signoff sim``). The same tail sets the 150 to 250 ns wake.
 
+Landing
+-------
+
+When the revision replaces the core, these change with it. They were made and run once on the
+schematic at tt in a scratch copy of the tree (tx_main: code 3, main 682 MHz, pout -13.3 dBm,
+ptot 1.04 mW; pd_leak 0.93 uA at ff_hot), and are not in the tree yet.
+
+- vco_tune takes the staircase of ``tune_curve.sp`` (a 300 ns first step for the wake, then 100 ns
+  steps from 0.15 V), and tune_loop joins ``signoff/lofsweep.toml`` with tune_converter in the
+  library.
+- The deviation bench's tune curve starts at 0.15 V with 100 ns steps, tx_main's search clips at
+  0.15 V and runs 250 ns, so that the carrier it reads has woken, and pd_leak's bottom is 0.15 V.
+- ``benches/bias_transfer.sp`` drives bias_gen through the converter, because bias_gen now takes
+  the master's gate.
+- The extracted vco_tune run costs about 14 CPU-minutes, against about 1.5 for the present core,
+  so the ten seeds of the mismatch rows alone would take most of CI's 180 CPU-minutes. The record
+  must shrink first, which the master's settling (below) also asks for.
+
 What is still open:
 
 - The ring's speed once drawn (above), which keeps cover_high open at both ss corners.
