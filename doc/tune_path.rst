@@ -305,7 +305,7 @@ ptot 1.04 mW; pd_leak 0.93 uA at ff_hot), and are not in the tree yet.
   the master's gate.
 - The extracted vco_tune run costs about 14 CPU-minutes, against about 1.5 for the present core,
   so the ten seeds of the mismatch rows alone would take most of CI's 180 CPU-minutes. The record
-  must shrink first, which the master's settling (below) also asks for.
+  must shrink first, which a faster settling of the master (above) would allow.
 
 What is still open:
 
