@@ -388,7 +388,7 @@ run. The state column names the run of this tree that covers each case.
      - tune_loop and vco_tune at ss_cold. The rebuilt core feeds pair B through PMOS followers
        and holds SENSE within 2 to 7 mV of VCTRL from 0.15 to 0.55 V at every corner (DC sweep of
        a design deck, schematic). Above 0.6 V pair B's followers run out of headroom and SENSE
-       sits up to 113 mV high (ss_hot, 0.9 V), where the ring is at its top at ss. Open.
+       sits up to 148 mV high (ff_hot, 1.1 V, case R6). Open.
    * - W1
      - The output stage's bias loop had no stability figure, and opened at XMC's gate without
        drive it had 39 to 49 degrees, with 12 to 16% overshoot to a step on BIAS.
@@ -407,3 +407,78 @@ run. The state column names the run of this tree that covers each case.
      - minor, adds to the wake
      - None beyond W1.
      - tx_wake. Open until the tune path lands.
+
+Review of the built tune-path revision
+--------------------------------------
+
+The revision of vco_core in ``spice/tune_path/`` (the built converter, the shared-rail ring and the
+choked bias from the master's gate) was given with the specification and the tune-path note to
+one reviewer who had no part in it. The reviewer ran schematic ngspice decks of copies of the
+revision at the four corners, with the kit's mismatch libraries for R3, and read the outputs of
+``make tune-path``. No drawn or extracted netlist, no sub-carrier triangle and no whole-transmitter
+bench was run. Loop stability over 16 levels a corner (52.8 degrees or more, 10 dB or more of gain
+margin), a second enable edge after the least off-time, and power-down at ff_hot (0.66 uA in the
+core) showed no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 16 22 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - R1
+     - At ff_hot the buffer's output carries no carrier. From power-down at 0.244 V it swings for
+       25 to 50 ns and then stays between -0.01 and 0.25 V, because the shared lower rail rises to
+       0.50 V while the 30 um XPS does not starve the top, so the ring swings 0.47 to 1.36 V and
+       the buffer never switches. The ff_hot staircase has 67 mV at OUT at 0.15 V, and its
+       2.44 GHz is read from that ripple, since vco_tune asks for 50 mV of swing. At tt OUT is
+       above half-rail 22% of the time. A 6 um XPS restores ff_hot (3.03 GHz at full swing) but
+       stalls OUT at the ss_cold top.
+     - blocks pout, main, main_pmin and settle at ff_hot; the ff_hot coverage figures are not
+       read from a carrier
+     - A PMOS bias that tracks the starving NMOS at every corner, or a self-biased first buffer
+       stage. vco_tune should ask for about 80% of VDD_OSC at OUT and a 40 to 60% duty cycle.
+     - vco_tune with a swing and duty check at every corner. Open.
+   * - R2
+     - The sweep grows with the sub-carrier's rate. A 0.125 V triangle on VCTRL gives 768 MHz
+       peak to peak at 0.5 MHz and 953 MHz at 2 MHz at tt (1.24 times), 778 and 971 MHz at
+       ss_cold, and the ring current grows 1.24 to 1.27 times at every corner. At 2 MHz the carrier
+       jumps about 250 MHz at each turn and then ramps. XPR supplies the charging current of the
+       feedback node with its Miller network, and XPM copies it into the master.
+     - blocks dev05 and dev2 together (1.24 times leaves dev05 500 to 565 MHz, narrower than a
+       trim step); the deviation model misses it
+     - Take the compensation current off the feedback node and cut its capacitance to about
+       3 ns of R times C. A triangle bench at both rates that holds the ratio within 5%.
+     - A triangle bench at both rates, and dev05 and dev2 after the revision lands. Open.
+   * - R3
+     - Ten mismatch seeds (DC) move the ring current by 14.6% sigma at tt, 0.20 V (worst -22%
+       and +31%), with the converter's offset spanning -4 to +21 mV. At ff_hot the bias ratio
+       moves -18% to +21% of nominal, about 8.9% on the worst seed.
+     - fails bias_ratio on some dice at ff_hot, where the mismatch rows do not run
+     - About four times the master's area, or about 0.1 V of source degeneration.
+     - vco_tune over ten seeds, and a mismatch look at ff_hot. Open.
+   * - R4
+     - The revised plan states the range from 0.20 V, while the revision's benches start at
+       0.15 V. At 0.20 V the ff_hot staircase gives about 2.87 GHz, 4% under the 3.0 GHz row,
+       less than one sigma of R3, and subject to R1.
+     - cover_low at ff_hot on real dice
+     - One stated range in the note and the benches, with 2.7 GHz or less at its bottom at ff_hot.
+     - vco_tune at ff_hot. Open.
+   * - R5
+     - At the bottom of the range at ss_cold the wake takes 311 ns to 1% with an 18% overshoot
+       (2.80 GHz read against 2.37 GHz final at 200 ns); at 0.29 V it takes 247 ns, and at
+       0.15 V the ring draws nothing for 100 ns. The 60 ns boost ends before the amplifier has
+       started, and VBP, parked at VDD, then falls on a 0.3 to 0.7 uA trickle.
+     - misses the 100 ns of the bias and ring; tx_wake tests only the 3.25 GHz point
+     - Park the amplifier's output and VBP near their running levels, or pull them down during
+       the boost. Run tx_wake at the 3.0 GHz point as well.
+     - tx_wake at two points. Open.
+   * - R6
+     - The note's "up to 113 mV" of tracking error at the top understates it: 148 mV at 1.1 V at
+       ff_hot.
+     - minor
+     - Correct the note.
+     - Fixed in the tune-path note.

@@ -227,7 +227,13 @@ steps of 100 ns after a 300 ns first step):
 
 A DC sweep of the same schematic holds SENSE within 2 to 7 mV of VCTRL from 0.15 to 0.55 V at
 every corner. Above 0.6 V pair B's followers run out of headroom and SENSE sits up to 113 mV high
-(ss_hot, 0.9 V), which only reaches the carrier where the ring is at its top at ss.
+at ss_hot (0.9 V) and 148 mV at ff_hot (1.1 V), which only reaches the carrier where the ring is at
+its top at ss or far above the channel.
+
+The review of the built revision (design review table, cases R1 to R6) found that at ff_hot the
+buffer's output does not swing (R1), so the ff_hot figures above are read from a ripple and not a
+carrier, that the sweep at 2 MHz is 1.24 times the sweep at 0.5 MHz (R2), and that the master's
+mismatch moves the ring current by 15% sigma (R3).
 
 The loop's unity-gain frequency is 2.3 to 19 MHz where it regulates. Near VDD_OSC less 0.15 V the
 output PMOS run out of headroom and the loop stops regulating at tt, ss_hot and ff_hot (DC loop

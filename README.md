@@ -22,43 +22,41 @@ C. E. Saavedra, IET Circuits, Devices and Systems, vol. 12, no. 3, 2018), sectio
 ## Results
 
 Figures from the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME, on commit
-a09f808), at tt unless a corner is named. Every bench that holds vco_core simulates its extracted
+e7992cd), at tt unless a corner is named. Every bench that holds vco_core simulates its extracted
 netlist, and the sub-carrier and the output stage are schematics. CI prints every figure again, and
 `signoff/pending` lists what is open with its reason.
 
 | Row | Limit | tt | Worst corner | State |
 |---|---|---|---|---|
-| cover_low, lowest carrier | at most 3.0 GHz | 1.76 GHz | 3.72 GHz at ff_hot | open at ff_hot |
+| cover_low, lowest carrier | at most 3.0 GHz | 1.77 GHz | 3.72 GHz at ff_hot | open at ff_hot |
 | cover_high, highest carrier | at least 3.5 GHz | 5.21 GHz | 3.20 GHz at ss_hot | open at ss_hot and ss_cold (3.24 GHz) |
 | cover_wide (stretch), highest carrier | at least 4.5 GHz | 5.21 GHz | | met |
 | bias_ratio, bias over ring current | at most 8% | 2.56% | 3.80% at ff_hot | met, 4.2 points to spare |
-| cover_low_mc, cover_high_mc, bias_ratio_mc (10 seeds) | as above | 2.01 GHz, 5.14 GHz, 2.68% worst | | met |
-| pout, CW power at 3.25 GHz | at least -17 dBm | -12.30 dBm | not measured | open at the corners |
-| ptot, both supplies | at most 2.4 mW | 1.55 mW | | met, 0.85 mW to spare |
-| main_tt, swept span | 500 to 700 MHz | 552 MHz | | met |
-| main, swept span | 500 to 700 MHz | 552 MHz | not measured | open at the corners |
-| main_pmin, least power over the sweep | at least -17 dBm | -12.85 dBm | not measured | open at the corners |
-| settle, wake to 1% and 1 dB | at most 500 ns | 21 ns | not measured | open at the corners |
-| pd, powered down | at most 3 uA | 0.007 uA | 0.43 uA at ff_hot | met, 2.6 uA to spare |
-| pa_start, PA bias from zero current | at most 500 ns | 54 ns | 103 ns at ss_cold | met |
-| sc_start, sub-carrier reference from zero current | at most 500 ns | 36 ns | 57 ns at ss_hot | met |
-| pa_stab, least real part at the RF pin | at least 0 ohm | 49 ohm | 34 ohm at ss_cold | met |
-| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 557 MHz | not measured | open at the corners |
-| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 562 MHz | not measured | open at the corners |
-| dev2_mc, deviation at 2 MHz (5 seeds) | 500 to 700 MHz | 572 to 633 MHz | | met |
+| cover_low_mc, cover_high_mc, bias_ratio_mc (10 seeds) | as above | 2.00 GHz, 5.14 GHz, 2.68% worst | | met |
+| pout, CW power at 3.25 GHz | at least -17 dBm | -13.82 dBm | not measured | open at the corners |
+| ptot, both supplies | at most 2.4 mW | 1.44 mW | | met, 0.96 mW to spare |
+| main_tt, swept span | 500 to 700 MHz | 597 MHz | | met |
+| main, swept span | 500 to 700 MHz | 597 MHz | not measured | open at the corners |
+| main_pmin, least power over the sweep | at least -17 dBm | -14.28 dBm | not measured | open at the corners |
+| settle, wake to 1% and 1 dB | at most 500 ns | 29 ns | 98 ns at ss_cold; not measured at ff_hot | open at ff_hot |
+| pd, powered down | at most 3 uA | 0.008 uA | 0.51 uA at ff_hot | met, 2.5 uA to spare |
+| pa_start, PA bias from zero current | at most 500 ns | 68 ns | 146 ns at ss_cold | met |
+| sc_start, sub-carrier reference from zero current | at most 500 ns | 37 ns | 59 ns at ss_hot | met |
+| pa_stab, least real part at the RF pin | at least 0 ohm | 118 ohm | 109 ohm at ss_hot | met |
+| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 617 MHz | not measured | open at the corners |
+| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 603 MHz | not measured | open at the corners |
+| dev2_mc, deviation at 2 MHz (5 seeds) | 500 to 700 MHz | 579 to 642 MHz | | met |
 | model_agree | at most 3% | | | model not built |
 | psd (stretch) | at most -41 dBm/MHz | | | model not built |
 | vco_core cover_high, extracted core alone | at least 3.5 GHz | 5.21 GHz | 3.20 GHz at ss_hot | open at ss_hot and ss_cold |
 
-In the main run at tt the trim picks code 1, the triangle runs at 2.02 MHz, and the carrier sweeps
-from 2.99 to 3.54 GHz. The oscillator supply takes 0.66 mW and the output stage 0.89 mW. The 3.25 GHz
-carrier sits at VTUNE = 0.558 V with a VCO gain of 5.7 GHz/V. After an upset of half the last
-code's triangle (139 mV) the carrier settles within 1% in 11 ns and within 1 dB in 21 ns. At
-ss_cold, ss_hot and ff_hot the long benches stop before their figures. At ff_hot the range holds no
-3.25 GHz point, and at the slow corners the channel lies so near the top of the range that the
-sub-carrier's large codes cannot run at 85 C. Both come from the tune path. tx_wake at ss_cold also
-stops because its swept run ends 16 ns before the first whole sub-carrier period, since the
-auto-zeroed comparator now releases the triangle 215 to 300 ns after EN.
+In the main run at tt the trim picks code 4, the triangle runs at 1.96 MHz, and the carrier sweeps
+from 2.97 to 3.57 GHz. The oscillator supply takes 0.69 mW and the output stage 0.76 mW. The
+3.25 GHz carrier sits at VTUNE = 0.558 V with a VCO gain of 5.5 GHz/V. After an upset of half the
+last code's triangle the carrier settles within 1% and 1 dB in 29 ns at tt, 98 ns at ss_cold and
+73 ns at ss_hot. At ss_cold and ss_hot the 3.25 GHz channel needs VTUNE of 1.03 V, beyond the top
+of the range, so tx_main and deviation stop there, and at ff_hot the range holds no 3.25 GHz point.
+Both come from the tune path.
 
 The blocks' own short benches work at every corner and at six crossings of the ranges (ss at
 1.32 V, ff at 1.08 V, each supply at its opposite extreme, each passive corner against the other MOS
@@ -137,15 +135,15 @@ signed off. While rows of the specification stay open the verdict is SIGNOFF OPE
 
 ## CI time
 
-In the CI run of 2026-12-22 on 8 cores, `make check` took 33.8 minutes of wall time and
-193 CPU-minutes (192.7 user, 0.8 system), of which `signoff run` on `signoff/lofsweep.toml` took
-31 minutes and on `signoff/vco_core.toml` under 2 minutes. That is over the 30 minute aim and over
-the 180 CPU-minutes that let CI land on a two-core machine, with three corners of the long benches
-still stopping early, so both stay open as `ci_time`. tx_main at tt is the longest bench. Its
-1.3 us main run of the whole transmitter, with the extracted core, runs at 0.69 CPU seconds per
-simulated ns (trapezoidal integration, a 10 ps step bound, one thread). The extracted core alone
-with its output stage runs about three times slower than its schematic, because Magic extracts
-every finger as a transistor of its own.
+The clean-clone CI run of 2026-12-22 on commit e7992cd took 33.0 minutes of wall time and
+167 CPU-minutes (166.4 user, 0.4 system) for `make check` on 8 cores, while a review's simulations
+ran beside it. The run of the same morning on e55e5b9 took 23.6 minutes and 131 CPU-minutes. Both
+are within the 180 CPU-minutes that let CI land on a two-core machine, and the wall time stays open
+as `ci_time`, because three corners of tx_main and deviation and one of tx_wake still stop early.
+tx_main at tt is the longest bench. Its 1 us main run of the whole transmitter, with the extracted
+core, runs at 0.96 CPU seconds per simulated ns (trapezoidal integration, a 10 ps step bound, one
+thread). The extracted core alone with its output stage runs about three times slower than its
+schematic, because Magic extracts every finger as a transistor of its own.
 
 ## Layout of the repository
 
