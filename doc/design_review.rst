@@ -466,7 +466,7 @@ core) showed no fault.
        less than one sigma of R3, and subject to R1.
      - cover_low at ff_hot on real dice
      - One stated range in the note and the benches, with 2.7 GHz or less at its bottom at ff_hot.
-     - vco_tune at ff_hot. Open.
+     - vco_tune at ff_hot. Open; the note now says that the benches run from 0.15 V.
    * - R5
      - At the bottom of the range at ss_cold the wake takes 311 ns to 1% with an 18% overshoot
        (2.80 GHz read against 2.37 GHz final at 200 ns); at 0.29 V it takes 247 ns, and at

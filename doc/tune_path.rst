@@ -183,8 +183,10 @@ the direct drive, until the layout follows it.
   falling enb kicks the reference, so the carrier comes within 0.3% of final 150 to 250 ns after
   EN (design deck at the 3.25 GHz point, ss_cold the slowest).
 
-Schematic runs of ``make tune-path`` on 2026-12-22 (VTUNE 0.15 V to VDD_OSC less 0.15 V, twelve
-steps of 100 ns after a 300 ns first step):
+The revision's benches run VTUNE from 0.15 V, below the 0.20 V of the revised plan above, and
+one range must be stated for both before it lands (review case R4). Schematic runs of
+``make tune-path`` on 2026-12-22 (VTUNE 0.15 V to VDD_OSC less 0.15 V, twelve steps of 100 ns
+after a 300 ns first step):
 
 .. list-table::
    :header-rows: 1
