@@ -21,8 +21,8 @@ C. E. Saavedra, IET Circuits, Devices and Systems, vol. 12, no. 3, 2018), sectio
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-22 (`bash .ci/run` with an empty HOME, on commit
-e7992cd), at tt unless a corner is named. Every bench that holds vco_core simulates its extracted
+Figures from the clean-clone CI runs of 2026-12-22 (`bash .ci/run` with an empty HOME, on commits
+e7992cd and bccab73, which gave the same values), at tt unless a corner is named. Every bench that holds vco_core simulates its extracted
 netlist, and the sub-carrier and the output stage are schematics. CI prints every figure again, and
 `signoff/pending` lists what is open with its reason.
 
@@ -135,15 +135,16 @@ signed off. While rows of the specification stay open the verdict is SIGNOFF OPE
 
 ## CI time
 
-The clean-clone CI run of 2026-12-22 on commit e7992cd took 33.0 minutes of wall time and
-167 CPU-minutes (166.4 user, 0.4 system) for `make check` on 8 cores, while a review's simulations
-ran beside it. The run of the same morning on e55e5b9 took 23.6 minutes and 131 CPU-minutes. Both
-are within the 180 CPU-minutes that let CI land on a two-core machine, and the wall time stays open
-as `ci_time`, because three corners of tx_main and deviation and one of tx_wake still stop early.
-tx_main at tt is the longest bench. Its 1 us main run of the whole transmitter, with the extracted
-core, runs at 0.96 CPU seconds per simulated ns (trapezoidal integration, a 10 ps step bound, one
-thread). The extracted core alone with its output stage runs about three times slower than its
-schematic, because Magic extracts every finger as a transistor of its own.
+The clean-clone CI run of 2026-12-22 on commit bccab73 took 28.5 minutes of wall time and
+160 CPU-minutes (159.6 user, 0.4 system) for `make check` on 8 cores. That is within the 30 minute
+aim and the 180 CPU-minutes that let CI land on a two-core machine, but three corners of tx_main and
+deviation and one of tx_wake still stop early, and an earlier run of the same day with a review's
+simulations beside it took 33.0 minutes. When the corners run, and when the tune-path revision
+brings its longer tune staircase (about 14 CPU-minutes for each extracted vco_tune run), the time
+will grow past both. tx_main at tt is the longest bench. Its 1 us main run of the whole transmitter,
+with the extracted core, runs at 0.96 CPU seconds per simulated ns (trapezoidal integration, a 10 ps
+step bound, one thread). The extracted core alone with its output stage runs about three times
+slower than its schematic, because Magic extracts every finger as a transistor of its own.
 
 ## Layout of the repository
 
