@@ -48,10 +48,7 @@ long-burst: venv
 
 # THE THRESHOLD-FREE TUNE PATH, SCHEMATIC AND DRAWN, OUTSIDE CI UNTIL IT REPLACES THE CORE
 tune-path: venv layout-tune-path
-	for corner in tt ss_cold ss_hot ff_hot; do \
-	    $(SIGNOFF) sim benches/tune_path.toml vco_tune tune_loop --corner $$corner --samples 0 --out build/tune-path/$$corner \
-	        || exit 1; \
-	done
+	$(SIGNOFF) sim benches/tune_path.toml vco_tune tune_loop --samples 0 --out build/tune-path
 	$(SIGNOFF) run benches/tune_path_core.toml
 
 layout-tune-path:

@@ -25,6 +25,11 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def settled_start(start, stop):
+    """Start of the part of a tune step that is measured."""
+    return stop - min(SETTLED_FRACTION * (stop - start), SETTLED_MOST)
+
+
 def tune_steps(columns, skip_quiet=False):
     """(tune volts, frequency, ring current, bias current, buffer current) of each staircase step.
 
@@ -36,7 +41,7 @@ def tune_steps(columns, skip_quiet=False):
         raise WaveformError(f"{len(steps)} tune steps found in v(vtune), fewer than 2")
     found = []
     for start, stop, level in steps:
-        start = stop - min(SETTLED_FRACTION * (stop - start), SETTLED_MOST)
+        start = settled_start(start, stop)
         try:
             hertz = measure.frequency(t, columns["v(out)"], start, stop)
         except WaveformError:
@@ -53,7 +58,7 @@ def step_averages(columns, name):
     t = columns["time"]
     found = []
     for start, stop, _ in measure.plateaus(t, columns["v(vtune)"], least=10e-9):
-        start = stop - min(SETTLED_FRACTION * (stop - start), SETTLED_MOST)
+        start = settled_start(start, stop)
         found.append(measure.average(t, columns[name], start, stop))
     return found
 
