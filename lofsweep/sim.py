@@ -1,10 +1,7 @@
 """ngspice runs for the command benches, inside the run folder that signoff gives."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -14,8 +11,6 @@ from . import waves
 from .waves import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "runs"
-INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.I | re.M)
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|undefined parameter|too (few|many) parameters for subcircuit|"
                     r"is not a valid .* line|no such command|could not find", re.I | re.M)
@@ -73,56 +68,6 @@ def deck_text(setting, name, bench, params=None, extra=()):
             f"{body(bench)}\n" + "".join(f"{line}\n" for line in extra) + f"{overrides}\n.end\n")
 
 
-def included(text, folder, seen):
-    """Every file that a netlist text includes, depth first, as its path and contents.
-
-    The kit's model files are named by path only, since they do not change under a run.
-    """
-    kit = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve())
-    for found in INCLUDE.findall(text):
-        path = Path(found)
-        if not path.is_absolute():
-            # ngspice looks beside the including file first, then on the project's source path.
-            path = folder / found if (folder / found).is_file() else ROOT / found
-        key = str(path.resolve())
-        if key in seen:
-            continue
-        seen.add(key)
-        if key.startswith(kit):
-            yield key.encode()
-            continue
-        if not path.is_file():
-            raise SimulationError(f"included file {path} is missing")
-        content = path.read_text(errors="replace")
-        yield key.encode() + b"\0" + content.encode()
-        yield from included(content, path.parent, seen)
-
-
-def uncommented(text):
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-
-
-def run_key(setting, text):
-    """Digest of everything that a run's result depends on.
-
-    Comment lines are left out, since the header's names the corner and the netlist's the bench, so the
-    same die at the same temperature, reached from two benches or two corners of one process, gives one
-    key and one run.
-    """
-    digest = hashlib.sha256()
-    header = uncommented(setting.header)
-    deck_body = text.split("\n", 3)[3]
-    netlist = uncommented(setting.netlist.read_text(errors="replace"))
-    init = setting.folder / ".spiceinit"
-    for part in (header, netlist, deck_body, init.read_text() if init.is_file() else ""):
-        digest.update(part.encode() + b"\0\1")
-    seen = set()
-    for text_part, folder in ((header + "\n" + deck_body, setting.folder), (netlist, setting.netlist.parent)):
-        for part in included(text_part, folder, seen):
-            digest.update(part + b"\0\2")
-    return digest.hexdigest()[:32]
-
-
 def run(setting, name, bench, params=None, extra=(), timeout=3600):
     """Run a bench body with more netlist lines and parameter overrides; returns the log text.
     The deck and log stay in the folder."""
@@ -144,33 +89,16 @@ def run(setting, name, bench, params=None, extra=(), timeout=3600):
     return text
 
 
-def run_waves(setting, name, bench, written, names, params=None, until=None, store=RUNS):
+def run_waves(setting, name, bench, written, names, params=None, until=None):
     """Run a bench body and read the waveform file that it writes, kept in the folder under the run's name.
 
-    Returns (columns, log text). A run whose deck, header, netlist and included files match one already
-    made, by this bench or by another at another corner, is copied from the store instead of being run
-    again. A lock on the key holds a second bench back while the first is still running the same deck.
+    Returns (columns, log text).
     """
-    folder = setting.folder
-    folder.mkdir(parents=True, exist_ok=True)
-    key = run_key(setting, deck_text(setting, name, bench, params))
-    kept_waves, kept_log = store / f"{key}.txt", store / f"{key}.log"
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept_waves.is_file() and kept_log.is_file():
-            shutil.copyfile(kept_waves, folder / f"{name}.txt")
-            text = kept_log.read_text()
-            (folder / f"{name}.log").write_text(f"copied from the run store, key {key}\n{text}")
-        else:
-            text = run(setting, name, bench, params)
-            path = folder / written
-            waves.read(path, names, until=until)
-            path.rename(folder / f"{name}.txt")
-            for source, target in ((folder / f"{name}.txt", kept_waves), (folder / f"{name}.log", kept_log)):
-                shutil.copyfile(source, target.with_suffix(".part"))
-                os.replace(target.with_suffix(".part"), target)
-    return waves.read(folder / f"{name}.txt", names, until=until), text
+    text = run(setting, name, bench, params)
+    path = setting.folder / written
+    columns = waves.read(path, names, until=until)
+    path.rename(setting.folder / f"{name}.txt")
+    return columns, text
 
 
 def cpu_seconds(log):

@@ -52,3 +52,29 @@ def test_analysis_time_must_be_in_the_log():
     assert sim.cpu_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
     with pytest.raises(sim.SimulationError):
         sim.cpu_seconds("nothing here")
+
+
+def test_every_run_is_simulated_and_kept_under_its_name(tmp_path, monkeypatch):
+    made = []
+
+    def fake_run(at, name, bench, params=None, extra=(), timeout=3600):
+        made.append(name)
+        rows = "".join(f"{index * 1e-9:.3e} {index % 2}\n" for index in range(20))
+        (at.folder / "vco_tune.txt").write_text("time v(out)\n" + rows)
+        return "Total analysis time (seconds) = 2.5\n"
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    at = sim.Setting(tmp_path, ".temp 27\n", tmp_path / "cells.spice", "tt", 1.2, 27.0, 1.2)
+    for name in ("first", "second", "first"):
+        columns, _ = sim.run_waves(at, name, "benches/vco_tune.sp", "vco_tune.txt", ["v(out)"])
+        assert len(columns["time"]) == 20
+    assert made == ["first", "second", "first"]
+    assert (tmp_path / "first.txt").is_file() and not (tmp_path / "vco_tune.txt").exists()
+    assert not (tmp_path.parent / "runs").exists()
+
+
+def test_a_missing_waveform_after_a_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "run", lambda *args, **kwargs: "")
+    at = sim.Setting(tmp_path, ".temp 27\n", tmp_path / "cells.spice", "tt", 1.2, 27.0, 1.2)
+    with pytest.raises(WaveformError, match="no such waveform file"):
+        sim.run_waves(at, "tune", "benches/vco_tune.sp", "vco_tune.txt", ["v(out)"])
