@@ -154,13 +154,37 @@ def triangle_turns(t, v, start, smoothing=2e-9):
     return grid[turns], level[turns]
 
 
-def triangle(t, v, start):
-    """(rate, peak-to-peak, mean) of a triangle over its whole periods after the first turn."""
+def triangle(t, v, start, skip=0):
+    """(rate, peak-to-peak, mean) of a triangle over its whole periods from the first turn after start,
+    leaving out the first `skip` turns."""
     times, levels = triangle_turns(t, v, start)
+    times, levels = times[skip:], levels[skip:]
     if len(times) < 3:
-        raise WaveformError(f"{len(times)} triangle turns after the start, fewer than a whole period")
+        raise WaveformError(f"{len(times)} triangle turns after the start and {skip} left out, fewer than a whole period")
     periods = (len(times) - 1) // 2
     last = 2 * periods
     rate = periods / (times[last] - times[0])
     swing = float(np.mean(np.abs(np.diff(levels[:last + 1]))))
     return rate, swing, average(t, v, times[0], times[last])
+
+
+def worst_shape(t, v, start, stop, vdd):
+    """(least peak-to-peak over vdd, duty cycle furthest from half) of the whole cycles in the window.
+
+    Cycles run between rising crossings of vdd / 2, and the duty cycle is the share of each above it. A
+    window with no whole cycle gives its own peak-to-peak and share above vdd / 2.
+    """
+    tw, vw = window(t, v, start, stop)
+    level = vdd / 2
+    rising, falling = crossings(tw, vw, level), crossings(tw, vw, level, rising=False)
+    if len(rising) < 2:
+        above = average(tw, (vw > level).astype(float), tw[0], tw[-1])
+        return float((vw.max() - vw.min()) / vdd), float(above)
+    swings, duties = [], []
+    for first, last in zip(rising[:-1], rising[1:]):
+        inside = (tw >= first) & (tw <= last)
+        fall = falling[(falling > first) & (falling < last)]
+        swings.append((vw[inside].max() - vw[inside].min()) / vdd if np.any(inside) else 0.0)
+        duties.append((fall[0] - first) / (last - first) if len(fall) else 1.0)
+    duties = np.array(duties)
+    return float(min(swings)), float(duties[np.argmax(np.abs(duties - 0.5))])

@@ -19,6 +19,8 @@ LINE_SPAN = 0.15         # half width of the VBP straight-line window around the
 LINE_LEAST_STEPS = 3
 SETTLED_FRACTION = 0.6   # each step is measured over its last part
 SETTLED_MOST = 60e-9     # a long step, such as the one that holds the wake, is read only at its end
+LEAST_SWING_SHARE = 0.8  # OUT peak-to-peak over VDD_OSC that counts as a carrier
+DUTY_LIMITS = (0.40, 0.60)
 
 
 def report(name, value):
@@ -30,18 +32,26 @@ def settled_start(start, stop):
     return stop - min(SETTLED_FRACTION * (stop - start), SETTLED_MOST)
 
 
-def tune_steps(columns, skip_quiet=False):
+def step_windows(columns):
+    """(start, stop, level) of the measured part of each staircase step."""
+    steps = measure.plateaus(columns["time"], columns["v(vtune)"], least=10e-9)
+    if len(steps) < 2:
+        raise WaveformError(f"{len(steps)} tune steps found in v(vtune), fewer than 2")
+    return [(settled_start(start, stop), stop, level) for start, stop, level in steps]
+
+
+def tune_steps(columns, skip_quiet=False, carrier=None):
     """(tune volts, frequency, ring current, bias current, buffer current) of each staircase step.
 
     With skip_quiet, a step whose carrier is too slow to give three cycles is left out instead of failing.
+    carrier, if given, is a list of booleans, one a step, and a step marked False is left out as well.
     """
     t = columns["time"]
-    steps = [step for step in measure.plateaus(t, columns["v(vtune)"], least=10e-9)]
-    if len(steps) < 2:
-        raise WaveformError(f"{len(steps)} tune steps found in v(vtune), fewer than 2")
+    windows = step_windows(columns)
     found = []
-    for start, stop, level in steps:
-        start = settled_start(start, stop)
+    for index, (start, stop, level) in enumerate(windows):
+        if carrier is not None and not carrier[index]:
+            continue
         try:
             hertz = measure.frequency(t, columns["v(out)"], start, stop)
         except WaveformError:
@@ -55,12 +65,18 @@ def tune_steps(columns, skip_quiet=False):
 
 def step_averages(columns, name):
     """Mean of one vector over the same part of each staircase step that tune_steps measures."""
-    t = columns["time"]
-    found = []
-    for start, stop, _ in measure.plateaus(t, columns["v(vtune)"], least=10e-9):
-        start = settled_start(start, stop)
-        found.append(measure.average(t, columns[name], start, stop))
-    return found
+    return [measure.average(columns["time"], columns[name], start, stop) for start, stop, _ in step_windows(columns)]
+
+
+def step_shapes(columns, vdd):
+    """(worst OUT peak-to-peak as a share of VDD_OSC, duty cycle furthest from half) of each staircase step."""
+    t, out = columns["time"], columns["v(out)"]
+    return [measure.worst_shape(t, out, start, stop, vdd) for start, stop, _ in step_windows(columns)]
+
+
+def is_carrier(shape):
+    share, duty = shape
+    return share >= LEAST_SWING_SHARE and DUTY_LIMITS[0] <= duty <= DUTY_LIMITS[1]
 
 
 def line_departure(volts, values, centre, span=LINE_SPAN):
@@ -85,16 +101,23 @@ def rising_tail(hertz):
     return first
 
 
-def vco_tune(folder):
-    columns = waves.read(folder / "vco_tune.txt", ["v(vtune)", "v(out)", "i(vddr)", "i(vddb)", "i(vddf)",
-                                                   "v(vddr)", "v(xcore.vbp)"])
-    every = tune_steps(columns, skip_quiet=True)
+def vco_tune(folder, feedback=None):
+    """Tune curve figures. feedback names the tune converter's feedback node, where the deck saves it."""
+    names = ["v(vtune)", "v(out)", "i(vddr)", "i(vddb)", "i(vddf)", "v(vddr)", "v(xcore.vbp)"]
+    if feedback:
+        names += [f"v({feedback})", "v(vctrl)"]
+    columns = waves.read(folder / "vco_tune.txt", names)
+    vdd = float(np.median(columns["v(vddr)"]))
+    shapes = step_shapes(columns, vdd)
+    carrier = [is_carrier(shape) for shape in shapes]
+    every = tune_steps(columns, skip_quiet=True, carrier=carrier)
     vbp_every = step_averages(columns, "v(xcore.vbp)")
-    if len(vbp_every) != len(measure.plateaus(columns["time"], columns["v(vtune)"], least=10e-9)):
-        raise WaveformError("the VBP steps do not match the tune steps")
-    levels = [level for _, _, level in measure.plateaus(columns["time"], columns["v(vtune)"], least=10e-9)]
+    levels = [level for _, _, level in step_windows(columns)]
     vbp = [vbp_every[levels.index(step[0])] for step in every]
     steps = every
+    report("bottom_swing_pct", 100 * shapes[0][0])
+    report("bottom_duty_pct", 100 * shapes[0][1])
+    report("misshapen_steps", carrier.count(False))
     if len(steps) < 2:
         raise WaveformError(f"{len(steps)} tune steps with a carrier, fewer than 2")
     report("quiet_steps", len(levels) - len(steps))
@@ -110,7 +133,6 @@ def vco_tune(folder):
 
     # FIGURES ON THE FITTED CURVE
     volts = np.array([step[0] for step in steps])
-    vdd = float(np.median(columns["v(vddr)"]))
     top = vdd - TOP_MARGIN
     if abs(top - volts.max()) < 1e-3:
         top = float(volts.max())
@@ -141,8 +163,14 @@ def vco_tune(folder):
         report("ring_3g25_ua", 1e6 * float(np.interp(centre, volts, [step[2] for step in steps])))
         report("buffer_3g25_ua", 1e6 * float(np.interp(centre, volts, [step[4] for step in steps])))
         report("vbp_line_mv", 1e3 * line_departure(volts, vbp, centre))
+        if feedback:
+            gap = np.array(step_averages(columns, f"v({feedback})")) - np.array(step_averages(columns, "v(vctrl)"))
+            report("fb_less_vctrl_mv", 1e3 * float(np.interp(centre, levels, gap)))
     else:
-        missing.append("kvco_ghz_per_v, ring_3g25_ua, buffer_3g25_ua and vbp_line_mv")
+        missing.append("kvco_ghz_per_v, ring_3g25_ua, buffer_3g25_ua, vbp_line_mv and fb_less_vctrl_mv")
+    if not feedback:
+        print("note: vco_tune gives no fb_less_vctrl_mv, because no feedback node is named "
+              "(the present core has no tune converter)", file=sys.stderr)
     # These figures have no row of their own, so a corner whose curve does not reach them says so and goes on.
     for item in missing:
         print(f"note: vco_tune gives no {item}", file=sys.stderr)
@@ -296,12 +324,15 @@ BENCHES = {"vco_tune": vco_tune, "pa_start": pa_start, "tune_loop": tune_loop}
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    options = {}
+    if len(argv) == 3 and argv[0] == "vco_tune" and argv[1] == "--feedback":
+        options["feedback"], argv = argv[2], argv[:1]
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python -m lofsweep.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python -m lofsweep.post {{{','.join(BENCHES)}}} (vco_tune [--feedback NODE])", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        BENCHES[argv[0]](folder)
+        BENCHES[argv[0]](folder, **options)
     except WaveformError as error:
         print(f"error: {argv[0]}: {error}", file=sys.stderr)
         return 1

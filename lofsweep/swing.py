@@ -1,14 +1,15 @@
-"""Tune-node swing of the sub-carrier at each trim code and rate, from transistor runs of the subcarrier.
+"""Tune-node swing of the sub-carrier at the trim codes that the code search visits, from transistor runs.
 
-Nine runs a temperature: the eight codes with DATA near the 2 MHz level of each, then the last code near
-0.5 MHz, and once more any run whose triangle came out too slow to measure. Two laws, both first order in
-the physics of the relaxation oscillator, carry the measured points to exactly 0.5 and 2 MHz:
+Each code that the search visits is run once near 2 MHz, and the chosen code once more near 0.5 MHz.
+Three laws, each first order in the physics of the relaxation oscillator, carry the measured points to
+exactly 0.5 and 2 MHz and to codes that were not run:
 
 - rate x swing = gain x (DATA - offset), the V-to-I of the DATA pin into C_int;
-- swing = window x (1 + delay x rate), the overshoot of a comparator with a fixed delay.
+- swing = window x (1 + delay x rate), the overshoot of a comparator with a fixed delay;
+- window = TRIM_STEP ** code x a constant, the ratio of the trimmed string.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -16,10 +17,11 @@ from . import measure, sim, trim, waves
 
 RATES = (0.5e6, 2e6)
 BODY = "benches/subcarrier_tri.sp"
-START = 30e-9     # enable at 10 ns, DATA settled by 22 ns
-SETTLE_PERIODS = 0.6
-MEASURE_PERIODS = 1.6
+START = 30e-9          # enable at 10 ns, DATA settled by 22 ns
+SKIP_TURNS = 1         # the first excursion leaves the park level while the window still settles
+RUN_PERIODS = 1.9      # to the fourth turn and far enough past it to find it
 TRIM_STEP = 1.19
+FIRST_CODE = 3
 LONGER = 3.0
 
 
@@ -36,18 +38,6 @@ class Segment:
     offset: float = 0.0
 
 
-@dataclass
-class Table:
-    """Swing and DATA level at each code and rate, with the laws and the points behind them."""
-
-    swings: dict
-    levels: dict
-    gain: float
-    data_offset: float
-    delay: float
-    points: list = field(default_factory=list)
-
-
 def run(setting, tune, segments, expected, name):
     """One run a segment, from power-up with its code and DATA level held, each long enough for its expected rate.
 
@@ -57,14 +47,14 @@ def run(setting, tune, segments, expected, name):
     for segment, rate in zip(segments, expected):
         label = f"{name}_code{segment.code}"
         for stretch in (1.0, LONGER):
-            stop = START + stretch * (SETTLE_PERIODS + MEASURE_PERIODS) / rate
+            stop = START + stretch * RUN_PERIODS / rate
             two, one, zero = trim.bits(segment.code)
             columns, _ = sim.run_waves(setting, f"{label}_{stretch:g}", BODY, "subcarrier_tri.txt", ["v(vctrl)"],
                                        {"vtune_v": f"{tune:.5f}", "data_v": f"{segment.data:.5f}", "trim2": two,
                                         "trim1": one, "trim0": zero, "tstop": f"{stop:.4e}"}, until=stop)
             try:
-                segment.rate, segment.swing, mean = measure.triangle(columns["time"], columns["v(vctrl)"],
-                                                                     START + stretch * SETTLE_PERIODS / rate)
+                segment.rate, segment.swing, mean = measure.triangle(columns["time"], columns["v(vctrl)"], START,
+                                                                     skip=SKIP_TURNS)
                 break
             except waves.WaveformError as error:
                 failure = f"{label}, DATA {segment.data:.3f} V, {stop * 1e6:.2f} us: {error}"
@@ -74,30 +64,81 @@ def run(setting, tune, segments, expected, name):
     return segments
 
 
-def table(setting, tune, data_2mhz, data_offset):
-    """Swing and DATA level at every code and rate. data_2mhz and data_offset are the datasheet's first guesses."""
-    label = f"{setting.temp:g}C"
-    plan = [Segment(code, data_offset + (data_2mhz - data_offset) * TRIM_STEP ** (code - 3)) for code in trim.CODES]
-    fast = run(setting, tune, plan, [2e6] * len(plan), f"swing_fast_{label}")
+class Table:
+    """The sub-carrier runs at one temperature and the laws fitted to them.
 
-    products = np.array([segment.rate * segment.swing for segment in fast])
-    gain, intercept = np.polyfit([segment.data for segment in fast], products, 1)
-    if gain <= 0:
-        raise SwingError(f"the sub-carrier rate does not rise with DATA at {label}")
-    offset = -intercept / gain
+    data_2mhz and data_offset are the datasheet's first guesses of the DATA law at FIRST_CODE.
+    """
 
-    # The last code has the widest triangle, so its two rates give the comparator delay most exactly.
-    quick = fast[-1]
-    late, = run(setting, tune, [Segment(quick.code, offset + 0.5e6 * quick.swing / gain)], [0.5e6], f"swing_slow_{label}")
-    denominator = late.swing * quick.rate - quick.swing * late.rate
-    if denominator == 0:
-        raise SwingError(f"the 0.5 and 2 MHz runs of code {quick.code} give no comparator delay at {label}")
-    delay = (quick.swing - late.swing) / denominator
-    slow = [late]
+    def __init__(self, setting, tune, data_2mhz, data_offset):
+        self.setting = setting
+        self.tune = tune
+        self.first_data = data_2mhz
+        self.first_offset = data_offset
+        self.fast = {}
+        self.slow = None
+        self.label = f"{setting.temp:g}C"
 
-    swings, levels = {}, {}
-    for segment in fast:
-        window = segment.swing / (1 + delay * segment.rate)
-        swings[segment.code] = {rate: window * (1 + delay * rate) for rate in RATES}
-        levels[segment.code] = {rate: offset + rate * swings[segment.code][rate] / gain for rate in RATES}
-    return Table(swings, levels, gain, offset, delay, fast + slow)
+    @property
+    def points(self):
+        return list(self.fast.values()) + ([self.slow] if self.slow else [])
+
+    def law(self):
+        """(gain, offset) of rate x swing = gain x (DATA - offset), fitted, or through one point and the guessed offset."""
+        points = self.points
+        if not points:
+            raise SwingError(f"no sub-carrier run at {self.label} to fit the DATA law to")
+        if len({round(point.data, 6) for point in points}) >= 2:
+            gain, intercept = np.polyfit([point.data for point in points], [point.rate * point.swing for point in points], 1)
+            offset = -intercept / gain if gain > 0 else 0.0
+        else:
+            point, offset = points[0], self.first_offset
+            gain = point.rate * point.swing / (point.data - offset) if point.data > offset else 0.0
+        if gain <= 0:
+            raise SwingError(f"the sub-carrier rate does not rise with DATA at {self.label}")
+        return gain, offset
+
+    @property
+    def delay(self):
+        """Comparator delay from the two rates of the slow run's code, zero before that run."""
+        if self.slow is None:
+            return 0.0
+        fast, slow = self.fast[self.slow.code], self.slow
+        denominator = slow.swing * fast.rate - fast.swing * slow.rate
+        if denominator == 0:
+            raise SwingError(f"the 0.5 and 2 MHz runs of code {slow.code} give no comparator delay at {self.label}")
+        return (fast.swing - slow.swing) / denominator
+
+    def window(self, code):
+        """Window of a code that was run, or carried by the trim ratio from the nearest code that was."""
+        if not self.fast:
+            raise SwingError(f"no sub-carrier run at {self.label} to take a window from")
+        nearest = min(self.fast, key=lambda run_code: (abs(run_code - code), run_code))
+        segment = self.fast[nearest]
+        return segment.swing / (1 + self.delay * segment.rate) * TRIM_STEP ** (code - nearest)
+
+    def swings(self, code):
+        window = self.window(code)
+        return {rate: window * (1 + self.delay * rate) for rate in RATES}
+
+    def levels(self, code):
+        gain, offset = self.law()
+        return {rate: offset + rate * swing / gain for rate, swing in self.swings(code).items()}
+
+    def data_for(self, code, rate):
+        if not self.fast:
+            return self.first_offset + (self.first_data - self.first_offset) * TRIM_STEP ** (code - FIRST_CODE)
+        return self.levels(code)[rate]
+
+    def measure(self, code):
+        """Run a code near 2 MHz, once."""
+        if code not in self.fast:
+            segment = Segment(code, self.data_for(code, 2e6))
+            self.fast[code], = run(self.setting, self.tune, [segment], [2e6], f"swing_fast_{self.label}")
+
+    def measure_slow(self, code):
+        """Run a code near 0.5 MHz, which gives the comparator delay with its 2 MHz run."""
+        self.measure(code)
+        if self.slow is None or self.slow.code != code:
+            segment = Segment(code, self.data_for(code, 0.5e6))
+            self.slow, = run(self.setting, self.tune, [segment], [0.5e6], f"swing_slow_{self.label}")

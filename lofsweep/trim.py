@@ -1,4 +1,4 @@
-"""The deviation equations and the trim choice shared by the deviation and tx_main benches."""
+"""The deviation equations and the trim search shared by the deviation and tx_main benches."""
 
 from dataclasses import dataclass
 
@@ -60,25 +60,52 @@ def deviation(curve, swing, centre=None):
     return float(curve.frequency(centre + swing / 2) - curve.frequency(centre - swing / 2))
 
 
-def choose(cases):
+def deviations(cases, code):
+    """{case index: {rate: deviation}} at a code, from each case's tune curve and swings."""
+    return {index: {rate: deviation(curve, swing) for rate, swing in table.swings(code).items()}
+            for index, (curve, table) in enumerate(cases)}
+
+
+def distance(found):
+    """Worst distance of the deviations from the middle of the window."""
+    return max(abs(value - DEVIATION_TARGET_HZ) for each in found.values() for value in each.values())
+
+
+def search(cases, first):
     """The trim code whose worst deviation over every case lies nearest the middle of the window.
 
-    cases is a list of (curve, {code: {rate: swing}}), one for each temperature of the same die and supply.
-    Returns (code, {case index: {rate: deviation}}) for the code chosen.
+    cases is a list of (curve, table), one for each temperature of the same die and supply. A table gives
+    swings(code) at every code, from its own runs or carried from them by its laws, and measure(code) runs
+    a code. Deviation rises with the code in every case, so the worst distance falls and then rises: one
+    run at the first code, one at the code that its laws predict, then a run of the neighbour on the side
+    that the worst case points to, until that neighbour is no better. Returns (code, deviations).
     """
     if not cases:
         raise TrimError("no case to choose a code from")
-    best = None
-    for code in CODES:
-        found = {}
-        for index, (curve, swings) in enumerate(cases):
-            if code not in swings:
-                raise TrimError(f"no swing measured at code {code}")
-            found[index] = {rate: deviation(curve, swing) for rate, swing in swings[code].items()}
-        worst = max(abs(value - DEVIATION_TARGET_HZ) for each in found.values() for value in each.values())
-        if best is None or worst < best[0]:
-            best = (worst, code, found)
-    return best[1], best[2]
+
+    def predicted(code):
+        try:
+            return distance(deviations(cases, code))
+        except TrimError:
+            return float("inf")
+
+    for _, table in cases:
+        table.measure(first)
+    code = min(CODES, key=predicted)
+    for _ in CODES:
+        for _, table in cases:
+            table.measure(code)
+        found = deviations(cases, code)
+        values = [value for each in found.values() for value in each.values()]
+        neighbour = code - 1 if max(values) - DEVIATION_TARGET_HZ >= DEVIATION_TARGET_HZ - min(values) else code + 1
+        if neighbour not in CODES:
+            break
+        for _, table in cases:
+            table.measure(neighbour)
+        if distance(deviations(cases, neighbour)) >= distance(found):
+            break
+        code = neighbour
+    return code, deviations(cases, code)
 
 
 def bits(code):

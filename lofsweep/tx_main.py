@@ -12,9 +12,10 @@ SEARCH_STOP = 150e-9
 SEARCH_WINDOW = 30e-9
 SEARCH_TOLERANCE = 0.003
 SEARCH_TRIES = 5
-POUT_WINDOW = (250e-9, 280e-9)
-DATA_STEP = 280e-9
-MAIN_STOP = 1000e-9
+POUT_DRIFT_DB = 0.1       # the search run's power is taken only when its last two windows agree
+POUT_LONG_STOP = 280e-9
+DATA_STEP = 5e-9
+MAIN_STOP = 480e-9        # past the second turn, inside one 2 MHz period
 SMOOTHING_CYCLES = 8
 
 
@@ -22,25 +23,45 @@ def run(setting, name, params, stop):
     return sim.run_waves(setting, name, BODY, "tx_main.txt", NAMES, params | {"tstop": f"{stop:.4e}"}, until=stop)
 
 
-def carrier(setting, tune, code):
-    """Carrier frequency over the last 30 ns of a 150 ns run from power-down, DATA at 0 V."""
+def cw_run(setting, tune, code, stop=SEARCH_STOP):
+    """A run from power-down with DATA at 0 V."""
     two, one, zero = trim.bits(code)
-    columns, _ = run(setting, f"search_{setting.temp:g}C_{tune:.4f}",
-                     {"vtune_v": f"{tune:.5f}", "data_v": 0, "trim2": two, "trim1": one, "trim0": zero}, SEARCH_STOP)
-    return measure.frequency(columns["time"], columns["v(load)"], SEARCH_STOP - SEARCH_WINDOW, SEARCH_STOP, least_swing=1e-3)
+    columns, _ = run(setting, f"search_{setting.temp:g}C_{tune:.4f}_{stop * 1e9:.0f}ns",
+                     {"vtune_v": f"{tune:.5f}", "data_v": 0, "trim2": two, "trim1": one, "trim0": zero}, stop)
+    return columns
+
+
+def carrier(columns):
+    """Carrier frequency over the last 30 ns of a CW run."""
+    stop = columns["time"][-1]
+    return measure.frequency(columns["time"], columns["v(load)"], stop - SEARCH_WINDOW, stop, least_swing=1e-3)
+
+
+def power(columns):
+    """(power in dBm over the last 30 ns of a CW run, its change from the 30 ns before)."""
+    t, load = columns["time"], columns["v(load)"]
+    stop = t[-1]
+    _, last = measure.tone(t, load, stop - SEARCH_WINDOW, stop)
+    _, before = measure.tone(t, load, stop - 2 * SEARCH_WINDOW, stop - SEARCH_WINDOW)
+    return measure.dbm(last), measure.dbm(last) - measure.dbm(before)
 
 
 def search(setting, code, first):
-    """VTUNE for a 3.25 GHz carrier of the whole transmitter, by secant steps from the core's own tune curve."""
-    points = {first: carrier(setting, first, code)}
+    """VTUNE for a 3.25 GHz carrier of the whole transmitter, by secant steps from the core's own tune curve.
+
+    Returns (VTUNE, carrier, the CW run at that VTUNE).
+    """
+    runs = {first: cw_run(setting, first, code)}
+    points = {first: carrier(runs[first])}
     if abs(points[first] / trim.CARRIER_HZ - 1) <= SEARCH_TOLERANCE:
-        return first, points[first]
+        return first, points[first], runs[first]
     tune = first + 0.02 * (1 if points[first] < trim.CARRIER_HZ else -1)
     for _ in range(SEARCH_TRIES):
-        points[tune] = carrier(setting, tune, code)
+        runs[tune] = cw_run(setting, tune, code)
+        points[tune] = carrier(runs[tune])
         (v0, f0), (v1, f1) = sorted(points.items(), key=lambda item: abs(item[1] - trim.CARRIER_HZ))[:2]
         if abs(f0 / trim.CARRIER_HZ - 1) <= SEARCH_TOLERANCE:
-            return v0, f0
+            return v0, f0, runs[v0]
         if f1 == f0:
             raise trim.TrimError(f"the carrier does not move between VTUNE {v0:.3f} and {v1:.3f} V")
         tune = float(np.clip(v0 + (trim.CARRIER_HZ - f0) * (v1 - v0) / (f1 - f0), 0.2, setting.vdd - 0.05))
@@ -48,19 +69,16 @@ def search(setting, code, first):
 
 
 def figures(columns, vdd, vdd_pa):
-    """Power at 250 to 280 ns, then span, least power and supply power over the first whole sub-carrier period
-    after the triangle's first turn that follows the DATA step."""
+    """Span, least power and supply power over the half sub-carrier period from the triangle's first turn
+    to its second, which sweeps the carrier over its whole span."""
     found = {}
     t, load = columns["time"], columns["v(load)"]
-    _, amplitude = measure.tone(t, load, *POUT_WINDOW)
-    found["pout_dbm"] = measure.dbm(amplitude)
-
     turns, _ = measure.triangle_turns(t, columns["v(xtx.vctrl)"], DATA_STEP)
-    if len(turns) < 3:
-        raise waves.WaveformError(f"{len(turns)} triangle turns after the DATA step, fewer than a whole period")
-    first, last = turns[0], turns[2]
-    found["period_start_ns"] = first * 1e9
-    found["rate_mhz"] = 1e-6 / (last - first)
+    if len(turns) < 2:
+        raise waves.WaveformError(f"{len(turns)} triangle turns after the DATA step, fewer than half a period")
+    first, last = turns[0], turns[1]
+    found["sweep_start_ns"] = first * 1e9
+    found["rate_mhz"] = 0.5e-6 / (last - first)
     _, freqs = post.smoothed(*measure.cycle_frequencies(t, load, first, last, least_swing=1e-3), SMOOTHING_CYCLES)
     found["fsweep_min_ghz"] = freqs.min() / 1e9
     found["fsweep_max_ghz"] = freqs.max() / 1e9
@@ -78,11 +96,11 @@ def figures(columns, vdd, vdd_pa):
 def main():
     setting = sim.Setting.from_environment()
     report = post.report
-    found = deviation.cases(setting, deviation.tune_curve)
-    code, deviations = trim.choose([(curve, table.swings) for _, curve, _, table in found])
+    found = deviation.cases(setting, deviation.tune_curve, [setting.temp])
+    code, deviations = deviation.trimmed(found)
     _, curve, core_tune, table = found[0]
-    tune, hertz = search(setting, code, core_tune)
-    data = table.levels[code][2e6]
+    tune, hertz, cw = search(setting, code, core_tune)
+    data = table.levels(code)[2e6]
     report("code", code)
     report("vtune_core_v", core_tune)
     report("vtune_v", tune)
@@ -90,6 +108,13 @@ def main():
     report("kvco_ghz_per_v", curve.gain(core_tune) / 1e9)
     report("data2_v", data)
     report("dev2_model_mhz", deviations[0][2e6] / 1e6)
+
+    # The PA can still be starting at the end of a search run, so its power then comes from a longer run.
+    pout, drift = power(cw)
+    if abs(drift) > POUT_DRIFT_DB:
+        pout, drift = power(cw_run(setting, tune, code, POUT_LONG_STOP))
+    report("pout_dbm", pout)
+    report("pout_drift_db", drift)
 
     two, one, zero = trim.bits(code)
     columns, text = run(setting, "main", {"vtune_v": f"{tune:.5f}", "data_v": f"{data:.5f}",

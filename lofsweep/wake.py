@@ -8,29 +8,21 @@ BODY = "benches/tx_wake.sp"
 NAMES = ["v(en)", "v(load)", "v(xtx.vctrl)"]
 CODE = 3                  # the datasheet's code for the wake figures
 LAST_CODE = 7
-DATA_STEP = 0.1
-REFERENCE = {"ten": 20e-9, "tstop": 420e-9}
+REFERENCE = {"ten": 20e-9, "tstop": 270e-9}
 UPSET = {"ten": 200e-9, "tstop": 730e-9}
-SWEPT = {"ten": 200e-9, "tstop": 920e-9}
+SWEPT = {"ten": 200e-9, "tstop": 760e-9}
 
 
 def data_level(setting, tune):
     """(DATA level of a 2 MHz triangle at CODE, peak-to-peak of the last code's triangle).
 
-    Two runs at CODE give the DATA law, rate = gain x (DATA - offset), and a third at the last code gives
-    the largest window that a burst can leave on Cc.
+    One run at CODE gives the DATA law through the datasheet's offset. The last code's triangle, the largest
+    window that a burst can leave on Cc, is carried from it by the trim ratio.
     """
-    first = deviation.DATA_2MHZ
-    label = f"wake_{setting.temp:g}C"
-    low, = swing.run(setting, tune, [swing.Segment(CODE, first)], [2e6], f"{label}_low")
-    high, = swing.run(setting, tune, [swing.Segment(CODE, first + DATA_STEP)], [2e6], f"{label}_high")
-    if high.rate <= low.rate:
-        raise swing.SwingError("the sub-carrier rate does not rise with DATA")
-    gain = (high.rate - low.rate) / (high.data - low.data)
-    level = low.data + (2e6 - low.rate) / gain
-    guess = level + (level - low.data + low.rate / gain) * (swing.TRIM_STEP ** (LAST_CODE - CODE) - 1)
-    last, = swing.run(setting, tune, [swing.Segment(LAST_CODE, guess)], [2e6], label)
-    return level, last.swing
+    table = swing.Table(setting, tune, deviation.DATA_2MHZ, deviation.DATA_OFFSET)
+    table.label = f"wake_{setting.temp:g}C"
+    table.measure(CODE)
+    return table.levels(CODE)[2e6], table.swings(LAST_CODE)[2e6]
 
 
 def main():
@@ -42,7 +34,7 @@ def main():
     report("code", CODE)
     report("vtune_v", tune)
     report("data2_v", data)
-    report("upset_mv", last_swing / 2 * 1e3)
+    report("upset_law_mv", last_swing / 2 * 1e3)
 
     two, one, zero = trim.bits(CODE)
     common = {"vtune_v": f"{tune:.5f}", "data2_v": f"{data:.5f}", "trim2": two, "trim1": one, "trim0": zero}

@@ -13,7 +13,8 @@ def figures(capsys):
     return {name: values[-1] for name, values in found.items()}
 
 
-def staircase_case(folder, swap=False, bump=0.009, gain=4e9, columns=None, steps_ghz=None):
+def staircase_case(folder, swap=False, bump=0.009, gain=4e9, columns=None, steps_ghz=None, bottom_out=None,
+                   feedback_gap=None):
     t = jittered_time(160e-9, 10e-12)
     step = np.floor(t / 40e-9).clip(max=3)
     vtune = 0.4 + 0.1 * step
@@ -25,8 +26,15 @@ def staircase_case(folder, swap=False, bump=0.009, gain=4e9, columns=None, steps
     if swap:
         ring, bias = bias, ring
     vbp = 1.0 - 0.8 * vtune + bump * (step == 2)
-    waves = {"time": t, "v(vtune)": vtune, "v(out)": 0.6 + 0.6 * np.sin(phase), "v(vddr)": 0.85 + 0 * t,
+    out = 0.6 + 0.6 * np.sin(phase)
+    if bottom_out is not None:
+        # (centre, peak) of OUT on the bottom step
+        out = np.where(step == 0, bottom_out[0] + bottom_out[1] * np.sin(phase), out)
+    waves = {"time": t, "v(vtune)": vtune, "v(out)": out, "v(vddr)": 0.85 + 0 * t,
              "v(xcore.vbp)": vbp, "i(vddr)": ring, "i(vddb)": bias, "i(vddf)": -200e-6 + 0 * t}
+    if feedback_gap is not None:
+        waves["v(vctrl)"] = vtune - 1e-4
+        waves["v(xcore.xconv.fb)"] = vtune - 1e-4 + feedback_gap * (vtune - 0.4) / 0.1
     if columns is not None:
         waves = {name: value for name, value in waves.items() if name in columns}
     write_waves(folder / "vco_tune.txt", waves)
@@ -283,3 +291,73 @@ def test_tune_loop_unmeasured_crossing_fails(tmp_path):
 def test_tune_loop_without_log_fails(tmp_path):
     with pytest.raises(post.WaveformError, match="missing"):
         post.tune_loop(tmp_path)
+
+
+# CARRIER SHAPE AND THE TUNE CONVERTER
+@pytest.mark.parametrize("bottom_out, reason", [((0.425, 0.3), "swing"), ((0.60, 0.45), "duty")])
+def test_misshapen_bottom_step_is_no_carrier(tmp_path, capsys, bottom_out, reason):
+    # 0.6 V peak-to-peak is 71% of 0.85 V; a sine of 0.45 V centred 0.175 V above half-rail is high 62.7% of the time
+    staircase_case(tmp_path, bottom_out=bottom_out)
+    post.vco_tune(tmp_path)
+    found = figures(capsys)
+    assert found["misshapen_steps"] == 1 and found["quiet_steps"] == 1
+    assert found["fmin_ghz"] == pytest.approx(2.9, rel=2e-3)
+    if reason == "swing":
+        assert found["bottom_swing_pct"] == pytest.approx(100 * 0.6 / 0.85, rel=0.01)
+        assert found["bottom_duty_pct"] == pytest.approx(50, abs=1)
+    else:
+        assert found["bottom_duty_pct"] == pytest.approx(100 * (0.5 + np.arcsin(0.175 / 0.45) / np.pi), abs=1)
+
+
+def test_full_swing_bottom_step_is_a_carrier(tmp_path, capsys):
+    staircase_case(tmp_path, bottom_out=(0.425, 0.425))
+    post.vco_tune(tmp_path)
+    found = figures(capsys)
+    assert found["misshapen_steps"] == 0 and found["quiet_steps"] == 0
+    assert found["bottom_swing_pct"] == pytest.approx(100, rel=0.01)
+    assert found["fmin_ghz"] == pytest.approx(2.5, rel=2e-3)
+
+
+def test_worst_shape_in_either_order():
+    t = np.linspace(0, 20e-9, 20001)
+    phase = 2 * np.pi * 1e9 * t
+    small, large = 0.5 + 0.3 * np.sin(phase), 0.5 + 0.5 * np.sin(phase)
+    for first, second in ((small, large), (large, small)):
+        wave = np.where(t < 10e-9, first, second)
+        share, duty = post.measure.worst_shape(t, wave, 0, 20e-9, 1.0)
+        assert share == pytest.approx(0.6, abs=0.01)
+    high, low = (np.sin(phase) > -0.31).astype(float), (np.sin(phase) > 0.59).astype(float)
+    for first, second in ((high, low), (low, high)):
+        _, duty = post.measure.worst_shape(t, np.where(t < 10e-9, first, second), 0, 20e-9, 1.0)
+        assert duty == pytest.approx(0.5 - np.arcsin(0.59) / np.pi, abs=0.01)
+
+
+def test_worst_shape_outside_the_run_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(post.WaveformError, match="outside the run"):
+        post.measure.worst_shape(t, np.sin(t * 1e9), 10e-9, 30e-9, 1.0)
+
+
+def test_feedback_less_vctrl_at_the_channel(tmp_path, capsys, monkeypatch):
+    # FB sits 2 mV a 0.1 V above VCTRL from 0.4 V, so 3.5 mV at 0.5875 V
+    staircase_case(tmp_path, feedback_gap=2e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["vco_tune", "--feedback", "xcore.xconv.fb"]) == 0
+    captured = capsys.readouterr()
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines()}
+    assert found["fb_less_vctrl_mv"] == pytest.approx(2.0 * 1.875, abs=0.1)
+    assert "no fb_less_vctrl_mv" not in captured.err
+
+
+def test_named_feedback_node_must_be_saved(tmp_path, monkeypatch, capsys):
+    staircase_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["vco_tune", "--feedback", "xcore.xconv.fb"]) == 1
+    assert "v(xcore.xconv.fb)" in capsys.readouterr().err
+
+
+def test_present_core_says_it_has_no_feedback_node(tmp_path, capsys):
+    staircase_case(tmp_path)
+    post.vco_tune(tmp_path)
+    captured = capsys.readouterr()
+    assert "no fb_less_vctrl_mv" in captured.err and "fb_less_vctrl_mv =" not in captured.out

@@ -29,28 +29,52 @@ def test_curve_given_in_any_order():
     assert curve.tune_for() == pytest.approx(0.65, abs=1e-6)
 
 
-def swings(base, step=1.19):
-    return {code: {0.5e6: base * step ** code, 2e6: base * step ** code * 1.02} for code in trim.CODES}
+class LawTable:
+    """A stand-in for a swing table: a window that grows by 1.19 a code, and a record of the codes run."""
+
+    def __init__(self, base, step=1.19, ratio=1.02):
+        self.base, self.step, self.ratio, self.runs = base, step, ratio, []
+
+    def measure(self, code):
+        if code not in self.runs:
+            self.runs.append(code)
+
+    def swings(self, code):
+        return {0.5e6: self.base * self.step ** code, 2e6: self.base * self.step ** code * self.ratio}
 
 
-def test_choice_lands_nearest_the_middle():
-    code, found = trim.choose([(linear_curve(), swings(0.15 / 1.19 ** 3))])
+def test_search_lands_nearest_the_middle_in_three_runs():
+    table = LawTable(0.15 / 1.19 ** 3)
+    code, found = trim.search([(linear_curve(), table)], 3)
     assert code == 3
     assert found[0][0.5e6] == pytest.approx(600e6, rel=1e-6)
+    assert len(table.runs) <= 3
+
+
+@pytest.mark.parametrize("first", [0, 3, 7])
+def test_search_from_any_first_code_finds_the_best(first):
+    table = LawTable(0.15 / 1.19 ** 5)
+    code, _ = trim.search([(linear_curve(), table)], first)
+    assert code == 5
+    assert len(table.runs) <= 4
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_choice_takes_the_worst_case_in_either_order(order):
+def test_search_takes_the_worst_case_in_either_order(order):
     # The hot case alone would take code 5, the cold case alone code 2; code 3 or 4 serves both.
-    cold = (linear_curve(1.4 * GAIN), swings(0.15 / 1.19 ** 2 / 1.4))
-    hot = (linear_curve(GAIN / 1.4), swings(0.15 / 1.19 ** 5 * 1.4))
+    cold = (linear_curve(1.4 * GAIN), LawTable(0.15 / 1.19 ** 2 / 1.4))
+    hot = (linear_curve(GAIN / 1.4), LawTable(0.15 / 1.19 ** 5 * 1.4))
     cases = [(cold, hot)[index] for index in order]
-    code, found = trim.choose(cases)
-    worst = max(abs(value - 600e6) for each in found.values() for value in each.values())
+    code, found = trim.search(cases, 3)
+    worst = trim.distance(found)
     for other in trim.CODES:
-        others = [max(abs(trim.deviation(curve, swing) - 600e6) for swing in table[other].values()) for curve, table in cases]
-        assert worst <= max(others) + 1
+        assert worst <= trim.distance(trim.deviations(cases, other)) + 1
     assert code in (3, 4)
+
+
+def test_search_needs_a_case():
+    with pytest.raises(TrimError, match="no case"):
+        trim.search([], 3)
 
 
 def test_out_of_range_fails():
@@ -65,13 +89,6 @@ def test_bad_curves_fail():
         TuneCurve([0.4, 0.5, 0.6], [3e9, 3.2e9, 3.1e9])
     with pytest.raises(TrimError, match="three or more"):
         TuneCurve([0.4, 0.5], [3e9, 3.2e9])
-
-
-def test_missing_code_fails():
-    table = swings(0.1)
-    del table[4]
-    with pytest.raises(TrimError, match="code 4"):
-        trim.choose([(linear_curve(), table)])
 
 
 def test_bits_of_a_code():

@@ -3,14 +3,15 @@ import pytest
 
 from conftest import jittered_time
 from lofsweep import tx_main
+from lofsweep.waves import WaveformError
 
 
-def main_run(span=600e6, amplitude=0.05, rising=True):
-    t = jittered_time(tx_main.MAIN_STOP, 10e-12)
-    on = (t - 290e-9).clip(0)
+def main_run(span=600e6, amplitude=0.05, rising=True, stop=tx_main.MAIN_STOP, start=20e-9):
+    t = jittered_time(stop, 10e-12)
+    on = (t - start).clip(0)
     phase = (on * 2e6) % 1.0
     shape = np.where(phase < 0.25, phase, np.where(phase < 0.75, 0.5 - phase, phase - 1.0)) * 4 * (1 if rising else -1)
-    shape[t < 290e-9] = 0
+    shape[t < start] = 0
     hertz = 3.25e9 + span / 2 * shape
     carrier = np.concatenate(([0.0], np.cumsum(2 * np.pi * hertz[:-1] * np.diff(t))))
     return {"time": t, "v(en)": 1.2 + 0 * t, "v(load)": amplitude * np.sin(carrier),
@@ -20,13 +21,45 @@ def main_run(span=600e6, amplitude=0.05, rising=True):
 @pytest.mark.parametrize("rising", [True, False])
 def test_figures_of_a_known_sweep(rising):
     found = tx_main.figures(main_run(rising=rising), 1.2, 1.1)
-    assert found["pout_dbm"] == pytest.approx(-16.02, abs=0.05)
     assert found["span_mhz"] == pytest.approx(600, rel=0.02)
     assert found["fsweep_min_ghz"] == pytest.approx(2.95, rel=0.002)
     assert found["pmin_dbm"] == pytest.approx(-16.02, abs=0.1)
     assert found["ptot_mw"] == pytest.approx(0.96 + 1.1, rel=1e-3)
     assert found["rate_mhz"] == pytest.approx(2.0, rel=0.01)
+    assert found["sweep_start_ns"] == pytest.approx(145, abs=3)
 
 
 def test_span_follows_the_sweep():
     assert tx_main.figures(main_run(span=300e6), 1.2, 1.2)["span_mhz"] == pytest.approx(300, rel=0.02)
+
+
+def test_a_run_that_ends_before_the_second_turn_fails():
+    with pytest.raises(WaveformError, match="fewer than half a period"):
+        tx_main.figures(main_run(stop=300e-9), 1.2, 1.2)
+
+
+def cw(amplitudes, stop=tx_main.SEARCH_STOP, hertz=3.25e9):
+    """A carrier whose amplitude steps at each 30 ns window before the end of the run."""
+    t = jittered_time(stop, 10e-12)
+    level = np.where(t < stop - 2 * tx_main.SEARCH_WINDOW, amplitudes[0],
+                     np.where(t < stop - tx_main.SEARCH_WINDOW, amplitudes[1], amplitudes[2]))
+    return {"time": t, "v(load)": level * np.sin(2 * np.pi * hertz * t)}
+
+
+def test_power_and_carrier_of_a_settled_run():
+    columns = cw([0.05, 0.05, 0.05])
+    pout, drift = tx_main.power(columns)
+    assert pout == pytest.approx(10 * np.log10(0.05 ** 2 / 100 / 1e-3), abs=0.02)
+    assert drift == pytest.approx(0, abs=0.02)
+    assert tx_main.carrier(columns) == pytest.approx(3.25e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("before, last", [(0.04, 0.05), (0.05, 0.04)])
+def test_power_drift_has_its_sign(before, last):
+    _, drift = tx_main.power(cw([before, before, last]))
+    assert drift == pytest.approx(20 * np.log10(last / before), abs=0.05)
+
+
+def test_power_of_a_silent_run_fails():
+    with pytest.raises(WaveformError):
+        tx_main.power(cw([0.0, 0.0, 0.0]))

@@ -27,15 +27,13 @@ def law(asked, gain=GAIN):
     return run
 
 
-def test_data_level_and_last_window(monkeypatch):
+def test_data_level_and_last_window_from_one_run(monkeypatch):
     asked = []
     monkeypatch.setattr(swing, "run", law(asked))
     level, last = wake.data_level(setting(), 0.55)
     assert level == pytest.approx(OFFSET + 2e6 * window(wake.CODE) / GAIN, rel=1e-9)
     assert last == pytest.approx(window(wake.LAST_CODE), rel=1e-12)
-    code, data = asked[-1]
-    assert code == wake.LAST_CODE
-    assert data == pytest.approx(OFFSET + 2e6 * window(wake.LAST_CODE) / GAIN, rel=1e-9)
+    assert [code for code, _ in asked] == [wake.CODE]
 
 
 def test_a_rate_that_falls_with_data_is_refused(monkeypatch):
