@@ -32,14 +32,14 @@ check: test signoff
 sim-tt: venv
 	$(SIGNOFF) sim $(CONFIG) tx_main --corner tt --out build/sim-tt
 
-# CROSSINGS OUTSIDE CI, EACH BLOCK'S SHORTEST BENCH, THEN THE LAST CODE AT SS_COLD
+# CROSSINGS OUTSIDE CI, EACH BLOCK'S SHORTEST BENCH, THEN ONE CODE FOR BOTH SS TEMPERATURES AND THE LAST CODE
 # A bench that fails at a crossing is listed in the report, so the runs go on past it.
 crossings: venv
 	-for corner in $(CROSSINGS); do \
 	    $(SIGNOFF) sim benches/crossings.toml vco_tune pa_start pa_stab sc_start sc_park sc_trim_change pd_leak \
 	        --corner $$corner --samples 0 --out build/crossings/$$corner; \
 	done
-	-$(SIGNOFF) sim benches/crossings.toml deviation --corner ss_cold --samples 0 --out build/crossings/ss_cold
+	-$(SIGNOFF) sim benches/crossings.toml deviation_process --corner ss_cold --samples 0 --out build/crossings/ss_cold
 	$(BIN)/python -m lofsweep.crossings build/crossings > doc/crossings.rst
 
 # 100 US BURST AT FF_HOT, OUTSIDE CI

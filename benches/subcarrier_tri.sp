@@ -36,4 +36,5 @@ option numdgt=10
 save vctrl vdd#branch
 tran 0.1n $&tstop_run 0 0.3n
 wrdata subcarrier_tri.txt v(vctrl) i(vdd)
+rusage
 .endc

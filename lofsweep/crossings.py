@@ -13,7 +13,8 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?
 EXTRA = {"vco_tune": ["f_top_ghz", "vctrl_3g25_v", "kvco_ghz_per_v"], "sc_park": ["park_err_mv"],
          "sc_trim_change": ["pp1_mv", "pp2_mv", "turns2"], "pd_leak": [], "pa_start": [], "pa_stab": [],
          "sc_start": []}
-LAST_CODE = ("ss_cold", "deviation", ["code", "dev2_code7_0_mhz", "dev05_code7_0_mhz"])
+LAST_CODE = ("ss_cold", "deviation_process", ["code", "dev2_code7_0_mhz", "dev05_code7_0_mhz"])
+ROWS_OF = {"deviation_process": "deviation"}     # a bench judged by another bench's rows
 
 
 def figures(folder):
@@ -58,7 +59,7 @@ def table(build):
     for corner, bench, extra in runs:
         folder = build / corner / "spec" / bench / corner
         values = figures(folder) if folder.is_dir() else {}
-        judged = [row for row in rows() if row[1] == bench]
+        judged = [row for row in rows() if row[1] == ROWS_OF.get(bench, bench)]
         for name, _, figure, low, high in judged:
             value = worst(values[figure], low, high) if figure in values else None
             if value is None:

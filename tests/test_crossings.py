@@ -25,3 +25,15 @@ def test_worst_of_unequal_values_in_either_order():
         assert crossings.worst(values, 500.0, None) == 560.0
         assert crossings.worst(values, None, 700.0) == 720.0
     assert crossings.worst([480.0, 690.0], 500.0, 700.0) == 480.0
+
+
+def test_one_code_for_the_process_is_judged_by_the_deviation_rows(tmp_path):
+    folder = tmp_path / "ss_cold" / "spec" / "deviation_process" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("code = 5\ndev05_mhz = 612\ndev2_mhz = 640\ndev05_mhz = 488\ndev2_mhz = 590\n"
+                                        "dev2_code7_0_mhz = 801\n")
+    lines, misses = crossings.table(tmp_path)
+    assert ("ss_cold", "deviation_process", "dev05_mhz", "488", "500 to 700", "missed") in lines
+    assert ("ss_cold", "deviation_process", "dev2_mhz", "640", "500 to 700", "met") in lines
+    assert ("ss_cold", "deviation_process", "dev2_code7_0_mhz", "801", "", "printed") in lines
+    assert "ss_cold dev05" in misses
