@@ -10,7 +10,7 @@ CODE = 3                  # the datasheet's code for the wake figures
 LAST_CODE = 7
 REFERENCE = {"ten": 20e-9, "tstop": 270e-9}
 UPSET = {"ten": 200e-9, "tstop": 730e-9}
-SWEPT = {"ten": 200e-9, "tstop": 760e-9}
+SWEPT = {"ten": 200e-9, "tstop": 920e-9}
 
 
 def data_level(setting, tune):
