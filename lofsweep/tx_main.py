@@ -46,8 +46,9 @@ def power(columns):
     return measure.dbm(last), measure.dbm(last) - measure.dbm(before)
 
 
-def search(setting, code, first):
-    """VTUNE for a 3.25 GHz carrier of the whole transmitter, by secant steps from the core's own tune curve.
+def search(setting, code, first, gain):
+    """VTUNE for a 3.25 GHz carrier of the whole transmitter, by secant steps from the core's own tune curve,
+    the first of them along the curve's gain at its 3.25 GHz point.
 
     Returns (VTUNE, carrier, the CW run at that VTUNE).
     """
@@ -55,7 +56,9 @@ def search(setting, code, first):
     points = {first: carrier(runs[first])}
     if abs(points[first] / trim.CARRIER_HZ - 1) <= SEARCH_TOLERANCE:
         return first, points[first], runs[first]
-    tune = first + 0.02 * (1 if points[first] < trim.CARRIER_HZ else -1)
+    if gain <= 0:
+        raise trim.TrimError(f"the core's tune curve gives no gain at VTUNE {first:.3f} V")
+    tune = float(np.clip(first + (trim.CARRIER_HZ - points[first]) / gain, first - 0.05, first + 0.05))
     for _ in range(SEARCH_TRIES):
         runs[tune] = cw_run(setting, tune, code)
         points[tune] = carrier(runs[tune])
@@ -99,7 +102,7 @@ def main():
     found = deviation.cases(setting, deviation.tune_curve, [setting.temp])
     code, deviations = deviation.trimmed(found)
     _, curve, core_tune, table = found[0]
-    tune, hertz, cw = search(setting, code, core_tune)
+    tune, hertz, cw = search(setting, code, core_tune, curve.gain(core_tune))
     data = table.levels(code)[2e6]
     report("code", code)
     report("vtune_core_v", core_tune)

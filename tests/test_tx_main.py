@@ -63,3 +63,27 @@ def test_power_drift_has_its_sign(before, last):
 def test_power_of_a_silent_run_fails():
     with pytest.raises(WaveformError):
         tx_main.power(cw([0.0, 0.0, 0.0]))
+
+
+@pytest.mark.parametrize("core_gain, runs", [(5e9, 2), (2e9, 3)])
+def test_search_steps_along_the_core_gain(monkeypatch, core_gain, runs):
+    # The whole transmitter runs 0.6% fast and 5 GHz/V about the core's own 3.25 GHz point at 0.55 V.
+    asked = []
+
+    def cw_run(_setting, tune, _code, stop=tx_main.SEARCH_STOP):
+        asked.append(tune)
+        return {"hertz": 3.25e9 * 1.006 + 5e9 * (tune - 0.55)}
+
+    monkeypatch.setattr(tx_main, "cw_run", cw_run)
+    monkeypatch.setattr(tx_main, "carrier", lambda columns: columns["hertz"])
+    tune, hertz, columns = tx_main.search(None, 4, 0.55, core_gain)
+    assert abs(hertz / 3.25e9 - 1) <= tx_main.SEARCH_TOLERANCE
+    assert len(asked) == runs
+    assert columns["hertz"] == hertz
+
+
+def test_search_without_gain_fails(monkeypatch):
+    monkeypatch.setattr(tx_main, "cw_run", lambda *args, **kwargs: {"hertz": 3.4e9})
+    monkeypatch.setattr(tx_main, "carrier", lambda columns: columns["hertz"])
+    with pytest.raises(tx_main.trim.TrimError, match="no gain"):
+        tx_main.search(None, 4, 0.55, 0.0)
