@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -76,7 +78,7 @@ def test_search_steps_along_the_core_gain(monkeypatch, core_gain, runs):
 
     monkeypatch.setattr(tx_main, "cw_run", cw_run)
     monkeypatch.setattr(tx_main, "carrier", lambda columns: columns["hertz"])
-    tune, hertz, columns = tx_main.search(None, 4, 0.55, core_gain)
+    tune, hertz, columns = tx_main.search(SimpleNamespace(vdd=1.2), 4, 0.55, core_gain)
     assert abs(hertz / 3.25e9 - 1) <= tx_main.SEARCH_TOLERANCE
     assert len(asked) == runs
     assert columns["hertz"] == hertz
