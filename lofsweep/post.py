@@ -238,7 +238,8 @@ def tx_wake(folder):
     report("final_ghz", hertz / 1e9)
     report("final_dbm", measure.dbm(amplitude))
 
-    cw = waves.read(folder / "tx_wake_cw.txt", names)
+    whole = folder / "tx_wake_cw_whole.txt"
+    cw = waves.read(whole if whole.is_file() else folder / "tx_wake_cw.txt", names)
     frequency_time, amplitude_time = cw_settling(cw, hertz, amplitude)
     report("settle_cw_freq_ns", frequency_time * 1e9)
     report("settle_cw_amp_ns", amplitude_time * 1e9)

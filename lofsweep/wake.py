@@ -2,14 +2,15 @@
 
 import sys
 
-from . import deviation, post, sim, swing, trim
+from . import deviation, post, sim, swing, trim, waves
 
 BODY = "benches/tx_wake.sp"
 NAMES = ["v(en)", "v(load)", "v(xtx.vctrl)"]
 CODE = 3                  # the datasheet's code for the wake figures
 LAST_CODE = 7
 REFERENCE = {"ten": 20e-9, "tstop": 270e-9}
-UPSET = {"ten": 200e-9, "tstop": 730e-9}
+UPSET = {"ten": 200e-9, "tstop": 500e-9}
+UPSET_WHOLE = {"ten": 200e-9, "tstop": 730e-9}     # the whole 500 ns allowance after the edge
 SWEPT = {"ten": 200e-9, "tstop": 920e-9}
 
 
@@ -25,6 +26,17 @@ def data_level(setting, tune):
     return table.levels(CODE)[2e6], table.swings(LAST_CODE)[2e6]
 
 
+def upset_wake(wake, final):
+    """The CW wake from an upset park, run again over the whole allowance when it has not settled 300 ns
+    after the edge. Returns the name of the run that counts."""
+    try:
+        post.cw_settling(wake("cw", UPSET), *final)
+        return "cw"
+    except waves.WaveformError:
+        wake("cw_whole", UPSET_WHOLE)
+        return "cw_whole"
+
+
 def main():
     setting = sim.Setting.from_environment()
     report = post.report
@@ -38,10 +50,16 @@ def main():
 
     two, one, zero = trim.bits(CODE)
     common = {"vtune_v": f"{tune:.5f}", "data2_v": f"{data:.5f}", "trim2": two, "trim1": one, "trim0": zero}
-    for name, timing, extra in (("ref", REFERENCE, {}), ("cw", UPSET, {"upset": f"{last_swing / 2:.5f}"}),
-                                ("fm", SWEPT, {"upset": f"{last_swing / 2:.5f}", "swept": 1})):
+    upset = {"upset": f"{last_swing / 2:.5f}"}
+
+    def wake(name, timing, extra):
         params = common | extra | {key: f"{value:.4e}" for key, value in timing.items()}
-        sim.run_waves(setting, f"tx_wake_{name}", BODY, "tx_wake.txt", NAMES, params, until=timing["tstop"])
+        columns, _ = sim.run_waves(setting, f"tx_wake_{name}", BODY, "tx_wake.txt", NAMES, params, until=timing["tstop"])
+        return columns
+
+    final = post.final_state(wake("ref", REFERENCE, {}))
+    upset_wake(lambda name, timing: wake(name, timing, upset), final)
+    wake("fm", SWEPT, upset | {"swept": 1})
     post.tx_wake(setting.folder)
     return 0
 

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lofsweep import sim, swing, wake
@@ -40,3 +41,23 @@ def test_a_rate_that_falls_with_data_is_refused(monkeypatch):
     monkeypatch.setattr(swing, "run", law([], gain=-GAIN))
     with pytest.raises(swing.SwingError, match="does not rise"):
         wake.data_level(setting(), 0.55)
+
+
+def cw_run(tau, stop):
+    t = np.linspace(0, stop, int(stop / 5e-12))
+    on = (t - 200e-9).clip(0)
+    hertz = 3.25e9 * (1 + 0.05 * np.exp(-on / tau))
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.pi * hertz[:-1] * np.diff(t))))
+    return {"time": t, "v(en)": 1.2 * (t > 200e-9), "v(load)": 0.1 * np.sin(phase)}
+
+
+@pytest.mark.parametrize("tau, runs", [(20e-9, ["cw"]), (250e-9, ["cw", "cw_whole"])])
+def test_an_unsettled_cw_wake_is_run_over_the_whole_allowance(tau, runs):
+    asked = []
+
+    def wake_run(name, timing):
+        asked.append(name)
+        return cw_run(tau, timing["tstop"])
+
+    assert wake.upset_wake(wake_run, (3.25e9, 0.1)) == runs[-1]
+    assert asked == runs
