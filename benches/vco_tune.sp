@@ -4,7 +4,7 @@ vco_tune: vco_core carrier and supply currents over a VTUNE staircase, with the 
 
 * The top of the range sits 0.15 V below VDD_OSC to leave headroom for the triangle.
 * The first step is held for tlead more, and spread (0 to below 1) widens the end steps.
-.param vlo=0.25 vhi={vdd-0.15} nstep=9 tstep=30n tlead=0 spread=0
+.param vlo=0.25 vhi={vdd-0.15} nstep=12 tstep=30n tlead=0 spread=0
 .csparam tstop={tlead+nstep*tstep}
 
 * SUPPLIES
