@@ -78,3 +78,12 @@ def test_a_missing_waveform_after_a_run_fails(tmp_path, monkeypatch):
     at = sim.Setting(tmp_path, ".temp 27\n", tmp_path / "cells.spice", "tt", 1.2, 27.0, 1.2)
     with pytest.raises(WaveformError, match="no such waveform file"):
         sim.run_waves(at, "tune", "benches/vco_tune.sp", "vco_tune.txt", ["v(out)"])
+
+
+def test_ci_runs_the_own_temperature_and_crossings_the_process():
+    ci = deviation.arguments([])
+    assert not ci.process and ci.codes == []
+    crossings = deviation.arguments(["--process", "--codes", "7"])
+    assert crossings.process and crossings.codes == [7]
+    with pytest.raises(SystemExit):
+        deviation.arguments(["--codes", "last"])
