@@ -51,9 +51,12 @@ tune-path: venv layout-tune-path
 	$(SIGNOFF) sim benches/tune_path.toml vco_tune tune_loop --samples 0 --out build/tune-path
 	$(SIGNOFF) run benches/tune_path_core.toml
 
-layout-tune-path:
+# The ring nodes' wiring is printed from the extracted netlist and held to its budget in fF.
+layout-tune-path: venv
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core_tune_path.py -rd output=build/gds/vco_core_tune_path.gds
+	$(SIGNOFF) extract benches/tune_path_core.toml vco_core
+	$(BIN)/python -m lofsweep.wiring build/extracted/vco_core.spice --ground-max 4 --between-max 1.5
 
 # DATASHEET FIGURES
 figures: venv
