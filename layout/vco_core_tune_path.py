@@ -95,7 +95,9 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 GATE_EXT = 0.45       # gate bar stub beyond the active, where the gate riser drops
 DEVICE_GAP = 0.6      # gate riser to the next device
 TRACK = 0.45          # channel track pitch on Metal2
-RING_PITCH = 1.8      # ring node tracks, wide apart because the nodes swing against each other
+SHIELD_PITCH = 1.0    # ring node to shield on Metal4
+NWELL_SPACE = 1.8     # NWells on different nets without nBuLay (NW.b1)
+STAGE_ORDER = (0, 2, 1)
 MARGIN = 0.7          # row edge to the nearest track
 SPINE_PITCH = 0.5     # Metal4 spines left of the rows
 WELL_GAP = 3.2        # NWells on different nets, wide for NBL.c between their ntaps
@@ -176,8 +178,9 @@ def label(net, x, y):
 # (net, x, y, layer, stretch, direction), that a Metal3 riser takes to a track in the channel
 # above or below the row.
 class Mos:
-    def __init__(self, name, nets, into=None):
+    def __init__(self, name, nets, into=None, flip=False):
         self.kind, w, l, ng = SIZE[name]
+        self.flip = flip
         self.drain, self.gate_net, self.source = nets
         self.into = into or {}
         self.cell = pcell(self.kind, w=w, l=l, ng=ng)
@@ -202,23 +205,35 @@ class Mos:
 
     def draw(self, y, direction):
         x, ws, bar = self.x, self.ws, self.gate_base
-        place(self.cell, x, y)
-        record(self.cell, x, y, None)
+        # a flipped device hangs from y with its gate bar below the active
+        sign = -1 if self.flip else 1
+
+        def at(v):
+            return y + sign * v
+
+        if self.flip:
+            top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DTrans.M0, x, y)))
+            for shape in self.cell.each_shape(layer["Metal1"]):
+                shapes.append(("Metal1", pya.DTrans(pya.DTrans.M0, x, y) * shape.dbbox(), None))
+        else:
+            place(self.cell, x, y)
+            record(self.cell, x, y, None)
         strips = {"S": self.strips[0::2], "D": self.strips[1::2]}
         for index, su in enumerate(self.strips):
             net = self.source if index % 2 == 0 else self.drain
-            strip = pya.DBox(x + su - 0.08, y + self.strip_low, x + su + 0.08, y + self.strip_high)
+            strip = pya.DBox(x + su - 0.08, min(at(self.strip_low), at(self.strip_high)),
+                                 x + su + 0.08, max(at(self.strip_low), at(self.strip_high)))
             shapes.append(("Metal1", strip, net))
 
         # gate bar over the fingers, out to the riser
         centres = [(a + b) / 2 for a, b in self.fingers]
         left = min(centres[0] - 0.15, self.fingers[0][0])
         right = max(centres[-1] + 0.15, self.fingers[-1][1])
-        rect("GatPoly", x + left, y + self.poly_top, x + right, y + bar + 0.3)
+        rect("GatPoly", x + left, at(self.poly_top), x + right, at(bar + 0.3))
         for cx in centres:
-            rect("Cont", x + cx - 0.08, y + bar + 0.07, x + cx + 0.08, y + bar + 0.23)
-        rect("Metal1", x + centres[0] - 0.13, y + bar + 0.02, x + self.gate_u + 0.145, y + bar + 0.28, self.gate_net)
-        taps = [(self.gate_net, x + self.gate_u, y + bar + 0.15, "Metal1", 0.0, self.into.get("G", direction))]
+            rect("Cont", x + cx - 0.08, at(bar + 0.07), x + cx + 0.08, at(bar + 0.23))
+        rect("Metal1", x + centres[0] - 0.13, at(bar + 0.02), x + self.gate_u + 0.145, at(bar + 0.28), self.gate_net)
+        taps = [(self.gate_net, x + self.gate_u, at(bar + 0.15), "Metal1", 0.0, self.into.get("G", direction))]
 
         # sources low and drains high, each joined by a Metal2 bar when there are several
         for terminal, net in (("S", self.source), ("D", self.drain)):
@@ -229,23 +244,26 @@ class Mos:
                 # no room for two bars on short fingers, so the source bar runs under the active
                 v = -0.35
                 for su in us:
-                    rect("Metal1", x + su - 0.08, y + v - 0.105, x + su + 0.08, y + self.strip_low, net)
+                    rect("Metal1", x + su - 0.08, at(v - 0.105), x + su + 0.08, at(self.strip_low), net)
             else:
                 v = min((self.strip_low + self.strip_high) / 2, bar + 0.02 - 0.18 - 0.105)
-            stretch = -0.155 if terminal == "S" else 0.155
+            stretch = sign * (-0.155 if terminal == "S" else 0.155)
             if len(us) > 1:
                 for su in us:
-                    via("Metal1", "Metal2", x + su, y + v, net)
-                rect("Metal2", x + us[0] - 0.145, y + v - 0.105, x + us[-1] + 0.145, y + v + 0.105, net)
-                taps.append((net, x + us[0], y + v, "Metal2", 0.0, self.into.get(terminal, direction)))
+                    via("Metal1", "Metal2", x + su, at(v), net)
+                rect("Metal2", x + us[0] - 0.145, at(v - 0.105), x + us[-1] + 0.145, at(v + 0.105), net)
+                taps.append((net, x + us[0], at(v), "Metal2", 0.0, self.into.get(terminal, direction)))
             else:
                 if ws < 0.74:
                     # short strips grow down, away from the gate, to the minimum Metal1 area
-                    rect("Metal1", x + us[0] - 0.145, y + v - 0.3, x + us[0] + 0.145, y + v + 0.105, net)
-                taps.append((net, x + us[0], y + v, "Metal1", stretch, self.into.get(terminal, direction)))
+                    rect("Metal1", x + us[0] - 0.145, at(v - 0.3), x + us[0] + 0.145, at(v + 0.105), net)
+                taps.append((net, x + us[0], at(v), "Metal1", stretch, self.into.get(terminal, direction)))
+        self.taps = {name: tap for name, tap in zip("GSD", taps)}
         return taps
 
     def active(self, y):
+        if self.flip:
+            return pya.DBox(self.x, y - self.ws, self.x + self.width, y)
         return pya.DBox(self.x, y, self.x + self.width, y + self.ws)
 
 
@@ -435,7 +453,7 @@ row.add(Tap("ptap1", "VSS"))
 for k in range(3):
     row.add(Resistor("XRD", ("deg%d" % (k + 1), "VSS"), LONGEST), gap=RESISTOR_GAP)
 for k in range(3):
-    row.add(Mos("XNS", ("vg", "gn", "deg%d" % (k + 1))))
+    row.add(Mos("XNS", ("vg", "gn", "deg%d" % (k + 1)), into={"D": "up"}))
 row.add(Mos("XNCTRL", ("vbp", "gn", "sc")))
 row.add(Mos("XM", ("gn", "gn", "sm")))
 row.add(Tap("ptap1", "VSS"), gap=2.0)
@@ -443,58 +461,162 @@ row.add(Capacitor("XCVG", ("vg", "VSS")))
 rows.append(row)
 
 # RING AND BUFFER
-# The stage columns put each PMOS right over its NMOS, both with their drain and gate risers on
-# the same x, so every ring node is one track fed by two equal risers.
+# The stages stand in columns, each PMOS hanging upside down over its NMOS, so that both gate
+# bars face the gap between the rows. The ring nodes cross that gap on Metal4 with a grounded
+# Metal4 shield on either side of each, and every column meets them only with its drain drop and
+# its gate riser.
 ring = ["out1", "out2", "ring"]
 buffer = [("mid1", "ring"), ("mid2", "mid1"), ("OUT", "mid2")]
-column = {"G": "up", "D": "up"}
-
-lower = Row("down")
-upper = Row("up")
 
 
-def columns(pairs):
-    x = max(lower.cursor, upper.cursor)
-    for pmos, nmos in pairs:
-        gate = max(pmos.width, nmos.width) + GATE_EXT
-        pmos.gate_u = nmos.gate_u = gate
-        pmos.extent = nmos.extent = gate + 0.145
-        upper.add(pmos, x=x)
-        lower.add(nmos, x=x)
-        x = upper.cursor
-    return [pair[0] for pair in pairs]
+class RingBlock:
+    def __init__(self):
+        self.x = 0.0
+        stages = [(Mos("XP", (ring[k], ring[k - 1], "top"), flip=True, into={"S": "up"}),
+                   Mos("XN", (ring[k], ring[k - 1], "vg"), into={"S": "down"})) for k in range(3)]
+        buffers = [(Mos("XBP%d" % (k + 1), (out, node, "VDDF"), flip=True, into={"S": "up"}),
+                    Mos("XBN%d" % (k + 1), (out, node, "VSS"), into={"S": "down"}))
+                   for k, (out, node) in enumerate(buffer)]
+        buffers[2][0].into["D"] = "up"
+        self.pulls = [Mos("XPUP", ("ring", "EN", "VDDR"), flip=True, into={"S": "up", "G": "up"}),
+                      Mos("XPUP2", ("out2", "EN", "VDDR"), flip=True, into={"S": "up", "G": "up"})]
+        self.ptap = Tap("ptap1", "VSS")
+        self.ntaps = [Tap("ntap1", "VDDF"), Tap("ntap1", "VDDR")]
+
+        # Columns left to right: the buffer with its last stage outermost, the pull of the ring node,
+        # the stages in the order 1, 3, 2 and the pull of out2. A node's drop is at the left of its
+        # column and the gate riser it feeds at the right, so a node that runs leftwards is short.
+        # Stage 1 feeds the far stage 2, which leaves the ring node short for the buffer and the pull.
+        pmos_height = max(pair[0].ws for pair in stages + buffers) + 0.62
+        well_gap = WELL_GAP if pmos_height >= 3.0 else NWELL_SPACE
+        u = 0.0
+        self.ptap.x = self.ntaps[0].x = u
+        u += 1.0 + DEVICE_GAP
+        self.columns = []
+        for item in buffers[::-1] + ["gap", self.pulls[0]] + [stages[k] for k in STAGE_ORDER] + [self.pulls[1]]:
+            if item == "gap":
+                u += well_gap - DEVICE_GAP + 0.05     # well edges 0.31 out from the actives
+                continue
+            if isinstance(item, Mos):
+                item.x = u
+                u += item.gate_u + 0.145 + DEVICE_GAP
+                continue
+            gate = max(device.width for device in item) + GATE_EXT
+            for device in item:
+                device.x, device.gate_u = u, gate
+            self.columns.append(item)
+            u = u + gate + 0.145 + DEVICE_GAP
+        self.ntaps[1].x = u
+        self.extent = u + 1.0
+        self.buffers, self.stages = self.columns[:3][::-1], stages
+
+        # heights: NMOS from 0, shields and nodes, PMOS hanging from y_pmos
+        nmos_top = max(pair[1].gate_base + 0.3 for pair in self.columns)
+        self.levels = [nmos_top + 0.5 + k * SHIELD_PITCH for k in range(7)]
+        pmos_gate = max(device.gate_base + 0.3 for device in [pair[0] for pair in self.columns] + self.pulls)
+        self.y_pmos = self.levels[-1] + 0.5 + pmos_gate
+        self.bottom, self.top = -0.55, self.y_pmos + 0.6
+
+    def draw(self, y, direction):
+        taps, spans = [], {}
+        y_pmos = y + self.y_pmos
+        level = {net: y + self.levels[2 * k + 1] for k, net in enumerate(ring)}
+        for item in [self.ptap, self.ntaps[0], self.ntaps[1]] + self.pulls:
+            item.x += self.x
+        for pair in self.columns:
+            for device in pair:
+                device.x += self.x
+
+        def reach(net, x):
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+
+        # columns, each with its drain drop and gate riser
+        for pair in self.columns:
+            pmos, nmos = pair
+            pmos.draw(y_pmos, "up")
+            nmos.draw(y, "down")
+            taps += [pmos.taps["S"], nmos.taps["S"]] + [pmos.taps["D"]] * (pmos.drain == "OUT")
+            _, x, low, low_layer, low_stretch, _ = nmos.taps["D"]
+            _, _, high, high_layer, high_stretch, _ = pmos.taps["D"]
+            wire("Metal3", nmos.drain, x, low, x, high)
+            via(low_layer, "Metal3", x, low, nmos.drain, low_stretch)
+            via(high_layer, "Metal3", x, high, nmos.drain, high_stretch)
+            gate_x, gate_low = nmos.taps["G"][1:3]
+            wire("Metal1", nmos.gate_net, gate_x, gate_low, gate_x, pmos.taps["G"][2], 0.29)
+            if nmos.drain in ring:
+                via("Metal3", "Metal4", x, level[nmos.drain], nmos.drain)
+                reach(nmos.drain, x)
+            if nmos.gate_net in ring:
+                via("Metal1", "Metal4", gate_x, level[nmos.gate_net], nmos.gate_net)
+                reach(nmos.gate_net, gate_x)
+
+        # buffer nodes jump on Metal2 from a drop to the next gate riser
+        for (pmos, nmos), (after, _) in zip(self.buffers[:2], self.buffers[1:]):
+            x = nmos.taps["D"][1]
+            gate_x = after.taps["G"][1]
+            middle = y + self.levels[3]
+            via("Metal2", "Metal3", x, middle, nmos.drain)
+            via("Metal1", "Metal2", gate_x, middle, nmos.drain)
+            wire("Metal2", nmos.drain, gate_x, middle, x, middle)
+
+        # pulls of the power-down state drop onto their node
+        for device in self.pulls:
+            device.draw(y_pmos, "up")
+            taps += [device.taps["S"], device.taps["G"]]
+            _, x, high, name, stretch, _ = device.taps["D"]
+            wire("Metal3", device.drain, x, high, x, level[device.drain])
+            via(name, "Metal3", x, high, device.drain, stretch)
+            via("Metal3", "Metal4", x, level[device.drain], device.drain)
+            reach(device.drain, x)
+
+        # taps and wells
+        taps += self.ptap.draw(y, "down")
+        for tap in self.ntaps:
+            taps += tap.draw(y_pmos - 0.78, "up")
+        for net, devices in (("VDDF", [pair[0] for pair in self.buffers] + [self.ntaps[0]]),
+                             ("VDDR", [pair[0] for pair in self.stages] + self.pulls + [self.ntaps[1]])):
+            box = pya.DBox()
+            for device in devices:
+                box += device.active(y_pmos - 0.78 if isinstance(device, Tap) else y_pmos).enlarged(0.31, 0.31)
+            if min(box.width(), box.height()) >= 3.0:
+                box += devices[-1].active(y_pmos - 0.78).enlarged(1.25, 1.25)
+            rect("NWell", box.left, box.bottom, box.right, box.top)
+
+        # node tracks, and the shields over their whole span tied down to the outer ptap
+        for net, (low, high) in spans.items():
+            wire("Metal4", net, low - 0.2, level[net], high + 0.2, level[net])
+        strap = self.ptap.x + 0.5
+        low = strap - 0.2
+        high = max(high for _, high in spans.values()) + 0.4
+        via("Metal1", "Metal3", strap, y + 0.39, "VSS")
+        wire("Metal3", "VSS", strap, y + 0.39, strap, y + self.levels[-1])
+        for k in range(0, 7, 2):
+            wire("Metal4", "VSS", min(low, strap - 0.2), y + self.levels[k], high, y + self.levels[k])
+            via("Metal3", "Metal4", strap, y + self.levels[k], "VSS")
+
+        for item in [self.ptap, self.ntaps[0], self.ntaps[1]] + self.pulls:
+            item.x -= self.x
+        for pair in self.columns:
+            for device in pair:
+                device.x -= self.x
+        return taps
 
 
-# buffer first, its last stage outermost, so that the ring node reaches its input at once
-lower.add(Tap("ptap1", "VSS"))
-buffer_well = [upper.add(Tap("ntap1", "VDDF"))]
-stages = [(Mos("XBP%d" % (k + 1), (out, node, "VDDF"), into={"G": "down", "D": "down"}),
-           Mos("XBN%d" % (k + 1), (out, node, "VSS"), into=column)) for k, (out, node) in enumerate(buffer)]
-buffer_well += columns(stages[::-1])
-upper.well("VDDF", buffer_well)
+row = Row("down")
+row.add(RingBlock())
+rows.append(row)
 
-# pulls of the power-down state, then the stages
+# starving PMOS and the choked branch of the bias
+upper = Row("down")
+group = [upper.add(Tap("ntap1", "VDDR")), upper.add(Mos("XPS", ("top", "vbp", "VDDR")))]
+upper.well("VDDR", group)
 upper.cursor += WELL_GAP
-ring_well = [upper.add(Mos("XPUP", ("ring", "EN", "VDDR"), into={"D": "down"})),
-             upper.add(Mos("XPUP2", ("out2", "EN", "VDDR"), into={"D": "down"}))]
-stages = []
-for k in range(3):
-    node_in = ring[(k - 1) % 3]
-    stages.append((Mos("XP", (ring[k], node_in, "top"), into={"G": "down", "D": "down"}),
-                   Mos("XN", (ring[k], node_in, "vg"), into=column)))
-ring_well += columns(stages)
-lower.add(Tap("ptap1", "VSS"))
-ring_well.append(upper.add(Tap("ntap1", "VDDR")))
-ring_well.append(upper.add(Mos("XPS", ("top", "vbp", "VDDR"))))
-upper.well("VDDR", ring_well)
-
-# choked branch of the bias beside the starving PMOS
-upper.cursor += WELL_GAP
-bias_well = [upper.add(Mos(name, nets)) for name, nets in (
+group = [upper.add(Mos(name, nets)) for name, nets in (
     ("XPTOP", ("upper", "gn", "VDDB")), ("XPCH", ("vbp", "vbp", "upper")), ("XPOFF", ("vbp", "EN", "VDDB")))]
-bias_well.append(upper.add(Tap("ntap1", "VDDB")))
-upper.well("VDDB", bias_well)
-rows += [lower, upper]
+group.append(upper.add(Tap("ntap1", "VDDB")))
+upper.well("VDDB", group)
+rows.append(upper)
 
 
 # CHANNELS
@@ -518,22 +640,21 @@ for index, taps in enumerate(taps_by_row):
         sides = channel_nets[channel].setdefault(net, set())
         sides.add("above" if direction == "down" else "below")
 
-order = {net: position for position, net in enumerate(ring + [node for node, _ in buffer])}
 tracks = []
 for nets in channel_nets:
     def rank(net):
         sides = nets[net]
         group = 0 if sides == {"below"} else (1 if len(sides) == 2 else 2)
-        return group, order.get(net, -1), net
+        return group, net
     tracks.append(sorted(nets, key=rank))
 
-# heights, with three free tracks on either side of every ring node against coupling
+# heights
 y = 0.0
 track_y = []
 for index, nets in enumerate(tracks):
     levels, level = {}, y + MARGIN - TRACK
     for k, net in enumerate(nets):
-        level += RING_PITCH if k and (net in ring or nets[k - 1] in ring) else TRACK
+        level += TRACK
         levels[net] = level
     track_y.append(levels)
     if index < len(rows):
@@ -559,13 +680,6 @@ for index, row in enumerate(rows):
             landings.setdefault((channel, net), []).append(x)
         low, high = ends[channel].get(net, (x, x))
         ends[channel][net] = (min(low, x), max(high, x))
-
-# ring nodes run the same span
-ring_channel = ends[rows.index(upper)]
-low = min(ring_channel[net][0] for net in ring)
-high = max(ring_channel[net][1] for net in ring)
-for net in ring:
-    ring_channel[net] = (low, high)
 
 # SPINES
 # A net with tracks in several channels joins them on a Metal4 spine left of the rows.
