@@ -95,9 +95,10 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 GATE_EXT = 0.45       # gate bar stub beyond the active, where the gate riser drops
 DEVICE_GAP = 0.6      # gate riser to the next device
 TRACK = 0.45          # channel track pitch on Metal2
-SHIELD_PITCH = 1.0    # ring node to shield on Metal4
+TRACK_PITCH = 1.0     # ring node tracks on Metal4, 0.8 um apart against coupling
 NWELL_SPACE = 1.8     # NWells on different nets without nBuLay (NW.b1)
 STAGE_ORDER = (0, 2, 1)
+TRACKS = "123"       # ring nodes and any grounded shields (S) between the NMOS and PMOS rows, bottom up
 MARGIN = 0.7          # row edge to the nearest track
 SPINE_PITCH = 0.5     # Metal4 spines left of the rows
 WELL_GAP = 3.2        # NWells on different nets, wide for NBL.c between their ntaps
@@ -462,9 +463,10 @@ rows.append(row)
 
 # RING AND BUFFER
 # The stages stand in columns, each PMOS hanging upside down over its NMOS, so that both gate
-# bars face the gap between the rows. The ring nodes cross that gap on Metal4 with a grounded
-# Metal4 shield on either side of each, and every column meets them only with its drain drop and
-# its gate riser.
+# bars face the gap between the rows. The ring nodes cross that gap on Metal4, kept apart by
+# spacing or by grounded shields, and every column meets them only with its drain drop and its
+# gate riser. Shields were tried at 0.6 and 1.0 um pitch and cost more to ground than they saved
+# between the nodes, so TRACKS has none.
 ring = ["out1", "out2", "ring"]
 buffer = [("mid1", "ring"), ("mid2", "mid1"), ("OUT", "mid2")]
 
@@ -512,7 +514,7 @@ class RingBlock:
 
         # heights: NMOS from 0, shields and nodes, PMOS hanging from y_pmos
         nmos_top = max(pair[1].gate_base + 0.3 for pair in self.columns)
-        self.levels = [nmos_top + 0.5 + k * SHIELD_PITCH for k in range(7)]
+        self.levels = [nmos_top + 0.5 + k * TRACK_PITCH for k in range(len(TRACKS))]
         pmos_gate = max(device.gate_base + 0.3 for device in [pair[0] for pair in self.columns] + self.pulls)
         self.y_pmos = self.levels[-1] + 0.5 + pmos_gate
         self.bottom, self.top = -0.55, self.y_pmos + 0.6
@@ -520,7 +522,7 @@ class RingBlock:
     def draw(self, y, direction):
         taps, spans = [], {}
         y_pmos = y + self.y_pmos
-        level = {net: y + self.levels[2 * k + 1] for k, net in enumerate(ring)}
+        level = {net: y + self.levels[TRACKS.index(str(k + 1))] for k, net in enumerate(ring)}
         for item in [self.ptap, self.ntaps[0], self.ntaps[1]] + self.pulls:
             item.x += self.x
         for pair in self.columns:
@@ -555,7 +557,7 @@ class RingBlock:
         for (pmos, nmos), (after, _) in zip(self.buffers[:2], self.buffers[1:]):
             x = nmos.taps["D"][1]
             gate_x = after.taps["G"][1]
-            middle = y + self.levels[3]
+            middle = y + self.levels[len(TRACKS) // 2]
             via("Metal2", "Metal3", x, middle, nmos.drain)
             via("Metal1", "Metal2", gate_x, middle, nmos.drain)
             wire("Metal2", nmos.drain, gate_x, middle, x, middle)
@@ -583,18 +585,22 @@ class RingBlock:
                 box += devices[-1].active(y_pmos - 0.78).enlarged(1.25, 1.25)
             rect("NWell", box.left, box.bottom, box.right, box.top)
 
-        # node tracks, and the shields over their whole span tied down to the outer ptap
+        # node tracks, and any shields over their whole span tied down to the outer ptap
         for net, (low, high) in spans.items():
             wire("Metal4", net, low - 0.2, level[net], high + 0.2, level[net])
+        if "S" not in TRACKS:
+            return self.restore(taps)
         strap = self.ptap.x + 0.5
         low = strap - 0.2
         high = max(high for _, high in spans.values()) + 0.4
         via("Metal1", "Metal3", strap, y + 0.39, "VSS")
         wire("Metal3", "VSS", strap, y + 0.39, strap, y + self.levels[-1])
-        for k in range(0, 7, 2):
+        for k in [k for k, name in enumerate(TRACKS) if name == "S"]:
             wire("Metal4", "VSS", min(low, strap - 0.2), y + self.levels[k], high, y + self.levels[k])
             via("Metal3", "Metal4", strap, y + self.levels[k], "VSS")
+        return self.restore(taps)
 
+    def restore(self, taps):
         for item in [self.ptap, self.ntaps[0], self.ntaps[1]] + self.pulls:
             item.x -= self.x
         for pair in self.columns:
