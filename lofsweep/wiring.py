@@ -67,7 +67,8 @@ def nets(text):
 
 
 def ring_loads(text, ring=RING):
-    """{node: {"ground": F, "VSS": F, other ring node: F}} of every ring node."""
+    """{node: {"ground": F, "other": F, ring node: F}} of every ring node, where other holds every
+    net that is neither ground nor a ring node (supplies, starved rails, the buffer)."""
     present = nets(text)
     missing = [node for node in ring if node not in present]
     if missing:
@@ -75,17 +76,17 @@ def ring_loads(text, ring=RING):
     caps = couplings(text)
     loads = {}
     for node in ring:
-        load = {"ground": 0.0, "VSS": 0.0}
+        load = {"ground": 0.0, "other": 0.0}
         load.update({other: 0.0 for other in ring if other != node})
         for (a, b), farad in caps.items():
             if a != node or b == node:
                 continue
             if b in ring:
                 load[b] += farad
-            else:
+            elif b.upper() in GROUNDS:
                 load["ground"] += farad
-                if b.upper() in GROUNDS:
-                    load["VSS"] += farad
+            else:
+                load["other"] += farad
         loads[node] = load
     return loads
 
@@ -93,11 +94,11 @@ def ring_loads(text, ring=RING):
 def report(loads, ground_limit=None, between_limit=None):
     """Table lines and the list of figures over their limit."""
     ring = list(loads)
-    out = ["%-12s %9s %9s  %s" % ("node", "ground_ff", "vss_ff", "  ".join("%-12s" % node for node in ring))]
+    out = ["%-12s %9s %9s  %s" % ("node", "ground_ff", "other_ff", "  ".join("%-12s" % node for node in ring))]
     over = []
     for node, load in loads.items():
         cells = ["%-12s" % ("-" if other == node else "%.3f" % (load[other] * 1e15)) for other in ring]
-        out.append("%-12s %9.3f %9.3f  %s" % (node, load["ground"] * 1e15, load["VSS"] * 1e15, "  ".join(cells)))
+        out.append("%-12s %9.3f %9.3f  %s" % (node, load["ground"] * 1e15, load["other"] * 1e15, "  ".join(cells)))
         if ground_limit is not None and load["ground"] > ground_limit:
             over.append(f"{node} to ground")
         for other in ring:
@@ -105,6 +106,7 @@ def report(loads, ground_limit=None, between_limit=None):
                 over.append(f"{node} to {other}")
     for node, load in loads.items():
         out.append("%s_ground_ff = %.3f" % (node, load["ground"] * 1e15))
+        out.append("%s_other_ff = %.3f" % (node, load["other"] * 1e15))
     worst = max(load[other] for node, load in loads.items() for other in ring if other != node)
     out.append("ring_between_max_ff = %.3f" % (worst * 1e15))
     return out, over
