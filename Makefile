@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_pa_hv ff_hot_pa_lv ss_cold_bcs ff_hot_wcs
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 
-.PHONY: venv test signoff check sim-tt figures layout crossings long-burst tune-path layout-tune-path clean
+.PHONY: venv test signoff check sim-tt figures layout crossings long-burst tune-path layout-tune-path tune-path-wiring clean
 
 venv: $(VENV)/.installed
 
@@ -47,14 +47,16 @@ long-burst: venv
 	$(SIGNOFF) sim benches/crossings.toml sc_long --corner ff_hot --samples 0 --out build/long-burst
 
 # THE THRESHOLD-FREE TUNE PATH, SCHEMATIC AND DRAWN, OUTSIDE CI UNTIL IT REPLACES THE CORE
-tune-path: venv layout-tune-path
+tune-path: venv tune-path-wiring
 	$(SIGNOFF) sim benches/tune_path.toml vco_tune tune_loop --samples 0 --out build/tune-path
 	$(SIGNOFF) run benches/tune_path_core.toml
 
-# The ring nodes' wiring is printed from the extracted netlist and held to its budget in fF.
-layout-tune-path: venv
+layout-tune-path:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core_tune_path.py -rd output=build/gds/vco_core_tune_path.gds
+
+# The ring nodes' wiring from the extracted netlist, held to its budget in fF
+tune-path-wiring: venv layout-tune-path
 	$(SIGNOFF) extract benches/tune_path_core.toml vco_core
 	$(BIN)/python -m lofsweep.wiring build/extracted/vco_core.spice --ground-max 4 --between-max 1.5
 
