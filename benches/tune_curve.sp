@@ -2,8 +2,8 @@ tune_curve: vco_core carrier, supply currents and VBP over a VTUNE staircase fro
 .include spice/pa.spice
 .include benches/lmatch.spice
 
-* The first step is long, so the wake of the tune converter has ended before it is measured.
-.param vlo=0.15 vhi={vdd-0.15} nstep=12 tstep=100n tlead=200n
+* The first step also holds the wake, so it is read from 150 ns after EN.
+.param vlo=0.15 vhi={vdd-0.15} nstep=10 tstep=40n tlead=110n
 .csparam tstop={tlead+nstep*tstep}
 
 * SUPPLIES
@@ -27,9 +27,9 @@ Xlm rfout load lmatch
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(vtune) v(out) v(vddr) v(xcore.vbp) i(vddr) i(vddb) i(vddf)
+save v(vtune) v(vctrl) v(xcore.fb) v(out) v(vddr) v(xcore.vbp) i(vddr) i(vddb) i(vddf)
 tran 10p $&tstop
-wrdata vco_tune.txt v(vtune) v(out) v(vddr) v(xcore.vbp) i(vddr) i(vddb) i(vddf)
+wrdata vco_tune.txt v(vtune) v(out) v(vddr) v(xcore.vbp) i(vddr) i(vddb) i(vddf) v(vctrl) v(xcore.fb)
 .endc
 
 .end

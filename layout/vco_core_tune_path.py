@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 
@@ -6,7 +7,8 @@ import pya
 # DEVICE SIZES
 # name, type, w, l, ng as in spice/tune_path/tune_converter.spice, bias_gen.spice, ring_vco.spice and
 # rf_buffer.spice. One row serves all three ring stages (XP, XN, XNS, XRD), and the buffer's
-# XP1..XN3 are XBP1..XBN3 here. Resistors and capacitors have ng 1.
+# devices take a B after their X here (XBP1 for its XP1), and the bias generator's enable
+# inverter is XGPE and XGNE. Resistors and capacitors have ng 1.
 SIZES = [
     # tune converter
     ("XPE", "pmos", "0.5u", "0.13u", 1),
@@ -39,11 +41,10 @@ SIZES = [
     ("XPL1", "pmos", "1u", "1u", 1),
     ("XPL2", "pmos", "1u", "1u", 1),
     ("XPD2", "pmos", "0.3u", "0.13u", 1),
-    ("XPR", "pmos", "8u", "0.5u", 1),
-    ("XPM", "pmos", "8u", "0.5u", 1),
-    ("XR", "rppd", "0.5u", "985u", 1),
-    ("XCM", "cmim", "6u", "6u", 1),
-    ("XRZ", "rppd", "0.5u", "360u", 1),
+    ("XPR", "pmos", "20u", "0.5u", 4),
+    ("XPM", "pmos", "20u", "0.5u", 4),
+    ("XR", "rppd", "0.5u", "178u", 1),
+    ("XCC", "cmim", "6u", "6u", 1),
     ("XCB", "cmim", "8u", "8u", 1),
     ("XRBS", "rhigh", "0.5u", "120u", 1),
     ("XPRB", "pmos", "0.5u", "0.13u", 1),
@@ -53,29 +54,39 @@ SIZES = [
     ("XNXA", "nmos", "0.3u", "2u", 1),
     ("XNXB", "nmos", "0.3u", "2u", 1),
     ("XPF", "pmos", "0.15u", "4u", 1),
-    ("XM", "nmos", "0.36u", "0.5u", 1),
-    ("XRM", "rppd", "1u", "33u", 1),
+    ("XM", "nmos", "1.8u", "0.5u", 1),
+    ("XRM", "rppd", "2u", "8.3u", 1),
     ("XNGOFF", "nmos", "0.3u", "0.13u", 1),
     # bias
     ("XPTOP", "pmos", "0.3u", "0.5u", 1),
-    ("XPCH", "pmos", "0.15u", "1u", 1),
-    ("XNCTRL", "nmos", "0.36u", "0.5u", 1),
-    ("XRC", "rppd", "1u", "33u", 1),
+    ("XPCH", "pmos", "0.8u", "0.13u", 1),
+    ("XNCTRL", "nmos", "1.8u", "0.5u", 1),
+    ("XRC", "rppd", "2u", "8.3u", 1),
     ("XPOFF", "pmos", "0.5u", "0.13u", 1),
+    ("XGPE", "pmos", "0.5u", "0.13u", 1),
+    ("XGNE", "nmos", "0.3u", "0.13u", 1),
+    ("XCK", "cmim", "6u", "6u", 1),
     # ring
-    ("XPS", "pmos", "30u", "0.13u", 6),
+    ("XPS", "pmos", "100u", "0.13u", 20),
+    ("XCT", "cmim", "14u", "14u", 1),
     ("XCVG", "cmim", "14u", "14u", 1),
-    ("XP", "pmos", "2u", "0.13u", 2),
-    ("XN", "nmos", "1.5u", "0.13u", 2),
-    ("XNS", "nmos", "12u", "0.5u", 2),
-    ("XRD", "rppd", "1u", "1u", 1),
+    ("XP", "pmos", "10.5u", "0.13u", 6),
+    ("XN", "nmos", "7u", "0.13u", 4),
+    ("XNS", "nmos", "60u", "0.5u", 10),
+    ("XRD", "rppd", "8u", "1u", 1),
     ("XPUP", "pmos", "0.3u", "0.13u", 1),
     ("XPUP2", "pmos", "0.3u", "0.13u", 1),
     # buffer
-    ("XBP1", "pmos", "0.6u", "0.13u", 1),
-    ("XBN1", "nmos", "0.3u", "0.13u", 1),
-    ("XBP2", "pmos", "1.4u", "0.13u", 2),
-    ("XBN2", "nmos", "0.7u", "0.13u", 1),
+    ("XBPE", "pmos", "0.5u", "0.13u", 1),
+    ("XBNE", "nmos", "0.3u", "0.13u", 1),
+    ("XBCC", "cmim", "4.5u", "4.5u", 1),
+    ("XBRF", "rhigh", "0.5u", "20u", 1),
+    ("XBPH", "pmos", "6u", "0.13u", 2),
+    ("XBNPD", "nmos", "0.3u", "0.13u", 1),
+    ("XBP1", "pmos", "1.2u", "0.13u", 1),
+    ("XBN1", "nmos", "0.6u", "0.13u", 1),
+    ("XBP2", "pmos", "2.8u", "0.13u", 2),
+    ("XBN2", "nmos", "1.4u", "0.13u", 1),
     ("XBP3", "pmos", "4u", "0.13u", 2),
     ("XBN3", "nmos", "2u", "0.13u", 1),
 ]
@@ -97,8 +108,7 @@ DEVICE_GAP = 0.6      # gate riser to the next device
 TRACK = 0.45          # channel track pitch on Metal2
 TRACK_PITCH = 1.0     # ring node tracks on Metal4, 0.8 um apart against coupling
 NWELL_SPACE = 1.8     # NWells on different nets without nBuLay (NW.b1)
-STAGE_ORDER = (0, 2, 1)
-TRACKS = "123"       # ring nodes and any grounded shields (S) between the NMOS and PMOS rows, bottom up
+STAGE_ORDER = (0, 2, 1)  # ring stage columns, left to right
 MARGIN = 0.7          # row edge to the nearest track
 SPINE_PITCH = 0.5     # Metal4 spines left of the rows
 WELL_GAP = 3.2        # NWells on different nets, wide for NBL.c between their ntaps
@@ -288,9 +298,9 @@ class Tap:
 
 # segments in series, joined at alternate ends
 class Resistor:
-    def __init__(self, name, nets, longest):
+    def __init__(self, name, nets, longest, into=None):
         kind, w, l, _ = SIZE[name]
-        self.nets = nets
+        self.nets, self.into = nets, into
         width, length = float(w[:-1]), float(l[:-1])
         count = 1 if length <= longest else 2 * math.ceil(length / (2 * longest))
         self.cell = pcell(kind, w=w, l="%gu" % snap(length / count), b=0)
@@ -316,9 +326,9 @@ class Resistor:
                  "%s_%d" % (self.nets[0], index))
         first, last = self.heads[0], self.heads[self.count % 2 == 1]
         x_last = self.x + (self.count - 1) * self.pitch
-        return [(self.nets[0], self.x + first.center().x, y + first.center().y, "Metal1", 0.0, "down"),
+        return [(self.nets[0], self.x + first.center().x, y + first.center().y, "Metal1", 0.0, self.into or "down"),
                 (self.nets[1], x_last + last.center().x, y + last.center().y, "Metal1", 0.0,
-                 "up" if self.count % 2 else "down")]
+                 self.into or ("up" if self.count % 2 else "down"))]
 
 
 # MIM, bottom plate tab on the left, top plate strap on the right
@@ -388,27 +398,26 @@ class Row:
 
 # FLOOR PLAN, BOTTOM UP
 # The converter's resistors, capacitors and transistors come first, then the ring's starving NMOS
-# with the master, the choke copy and the rail capacitor, and the ring and buffer on top.
+# with the master, the choke copy and the rail capacitor, then the ring and the buffer, and on top
+# the starving PMOS beside the bias PMOS.
 LONGEST = 40.0        # resistor segment length
 rows = []
 
 # long resistors of the converter
 row = Row("down")
-row.add(Resistor("XR", ("fb", "VSS"), LONGEST), gap=RESISTOR_GAP)
-row.add(Resistor("XRZ", ("cm", "fb"), LONGEST), gap=RESISTOR_GAP)
-row.add(Resistor("XRBS", ("VDDB", "rbs"), LONGEST), gap=RESISTOR_GAP)
-rows.append(row)
-
-row = Row("down")
 row.add(Resistor("XRB", ("pb", "rb"), LONGEST), gap=RESISTOR_GAP)
+row.add(Resistor("XR", ("fb", "VSS"), LONGEST), gap=RESISTOR_GAP)
+row.add(Resistor("XRBS", ("VDDB", "rbs"), LONGEST), gap=RESISTOR_GAP)
 for name, nets in (("XRA1", ("ea1", "ta")), ("XRA2", ("ea2", "ta")), ("XRB1", ("eb1", "tb")), ("XRB2", ("eb2", "tb")),
                    ("XRC", ("sc", "VSS")), ("XRM", ("sm", "VSS"))):
     row.add(Resistor(name, nets, LONGEST), gap=RESISTOR_GAP)
 rows.append(row)
 
-# converter capacitors, the compensation under the amplifier to keep d2 short, and the wake boost
+# converter capacitors, the compensation under the amplifier to keep d2 short, the wake boost,
+# and the starved lower rail's capacitor
 row = Row("down")
-for name, nets in (("XCM", ("d2", "cm")), ("XCPB", ("pb", "tune_enb")), ("XCB", ("bst", "VSS"))):
+for name, nets in (("XCC", ("d2", "tune_enb")), ("XCPB", ("pb", "tune_enb")), ("XCB", ("bst", "VSS")),
+                   ("XCVG", ("vg", "VSS"))):
     row.add(Capacitor(name, nets), gap=2.0)
 row.add(Tap("ptap1", "VSS"))
 for name, nets in (("XNBR", ("bst", "tune_enb", "VSS")), ("XNBS", ("boost", "bst", "VSS")),
@@ -448,164 +457,190 @@ for name, nets in (("XPE", ("tune_enb", "EN", "VDDB")), ("XPB", ("pb", "pb", "VD
 row.well("VDDB", group)
 rows.append(row)
 
-# starving NMOS, then the choke copy and the master beside them
+# the buffer's feedback resistor under the buffer, the starving NMOS, the choke copy and the
+# master beside them, and the degeneration
 row = Row("down")
 row.add(Tap("ptap1", "VSS"))
-for k in range(3):
-    row.add(Resistor("XRD", ("deg%d" % (k + 1), "VSS"), LONGEST), gap=RESISTOR_GAP)
+row.add(Resistor("XBRF", ("mid1", "inb"), 16.0, into="up"), gap=RESISTOR_GAP)
 for k in range(3):
     row.add(Mos("XNS", ("vg", "gn", "deg%d" % (k + 1)), into={"D": "up"}))
 row.add(Mos("XNCTRL", ("vbp", "gn", "sc")))
-row.add(Mos("XM", ("gn", "gn", "sm")))
-row.add(Tap("ptap1", "VSS"), gap=2.0)
-row.add(Capacitor("XCVG", ("vg", "VSS")))
+row.add(Mos("XM", ("gn", "gn", "sm")), gap=RESISTOR_GAP)
+for k in range(3):
+    row.add(Resistor("XRD", ("deg%d" % (k + 1), "VSS"), LONGEST), gap=RESISTOR_GAP)
+row.add(Tap("ptap1", "VSS"))
 rows.append(row)
 
 # RING AND BUFFER
 # The stages stand in columns, each PMOS hanging upside down over its NMOS, so that both gate
-# bars face the gap between the rows. The ring nodes cross that gap on Metal4, kept apart by
-# spacing or by grounded shields, and every column meets them only with its drain drop and its
-# gate riser. Shields were tried at 0.6 and 1.0 um pitch and cost more to ground than they saved
-# between the nodes, so TRACKS has none.
+# bars face the gap between the rows. The ring nodes cross that gap on Metal4 tracks 0.8 um
+# apart, and every column meets them only with its drain drop and its gate riser. Grounded Metal4
+# shields between the tracks were tried at 0.6 and 1.0 um pitch: they cost more to ground than
+# they saved between the nodes, whose coupling is mostly inside the inverters.
 ring = ["out1", "out2", "ring"]
-buffer = [("mid1", "ring"), ("mid2", "mid1"), ("OUT", "mid2")]
+
+
+class Column:
+    """A PMOS over an NMOS, or either alone, on one gate riser"""
+
+    def __init__(self, pmos=None, nmos=None):
+        self.pmos, self.nmos = pmos, nmos
+        self.devices = [device for device in (pmos, nmos) if device]
+        gate = max(device.width for device in self.devices) + GATE_EXT
+        for device in self.devices:
+            device.gate_u = gate
+        self.extent = gate + 0.145
+
+    def place(self, x):
+        for device in self.devices:
+            device.x = x
 
 
 class RingBlock:
     def __init__(self):
         self.x = 0.0
-        stages = [(Mos("XP", (ring[k], ring[k - 1], "top"), flip=True, into={"S": "up"}),
-                   Mos("XN", (ring[k], ring[k - 1], "vg"), into={"S": "down"})) for k in range(3)]
-        buffers = [(Mos("XBP%d" % (k + 1), (out, node, "VDDF"), flip=True, into={"S": "up"}),
-                    Mos("XBN%d" % (k + 1), (out, node, "VSS"), into={"S": "down"}))
-                   for k, (out, node) in enumerate(buffer)]
-        buffers[2][0].into["D"] = "up"
-        self.pulls = [Mos("XPUP", ("ring", "EN", "VDDR"), flip=True, into={"S": "up", "G": "up"}),
-                      Mos("XPUP2", ("out2", "EN", "VDDR"), flip=True, into={"S": "up", "G": "up"})]
-        self.ptap = Tap("ptap1", "VSS")
+        up, down = {"S": "up"}, {"S": "down"}
+        self.stages = [Column(Mos("XP", (ring[k], ring[k - 1], "top"), flip=True, into=up),
+                              Mos("XN", (ring[k], ring[k - 1], "vg"), into=down)) for k in range(3)]
+        self.enable = Column(Mos("XBPE", ("enb", "EN", "VDDF"), flip=True, into={"S": "up", "G": "up"}),
+                             Mos("XBNE", ("enb", "EN", "VSS"), into=down))
+        self.header = Column(Mos("XBPH", ("hs", "enb", "VDDF"), flip=True, into={"S": "up", "D": "up"}),
+                             Mos("XBNPD", ("mid1", "enb", "VSS"), into=down))
+        self.buffers = [Column(Mos("XBP1", ("mid1", "inb", "hs"), flip=True, into=up),
+                               Mos("XBN1", ("mid1", "inb", "VSS"), into={"S": "down", "G": "down", "D": "down"})),
+                        Column(Mos("XBP2", ("mid2", "mid1", "VDDF"), flip=True, into=up),
+                               Mos("XBN2", ("mid2", "mid1", "VSS"), into=down)),
+                        Column(Mos("XBP3", ("OUT", "mid2", "VDDF"), flip=True, into={"S": "up", "D": "up"}),
+                               Mos("XBN3", ("OUT", "mid2", "VSS"), into=down))]
+        self.pulls = [Column(Mos("XPUP", ("ring", "EN", "VDDR"), flip=True, into={"S": "up", "G": "up"})),
+                      Column(Mos("XPUP2", ("out2", "EN", "VDDR"), flip=True, into={"S": "up", "G": "up"}))]
+        self.coupling = Capacitor("XBCC", ("ring", "inb"))
+        self.ptaps = [Tap("ptap1", "VSS") for _ in range(3)]
         self.ntaps = [Tap("ntap1", "VDDF"), Tap("ntap1", "VDDR")]
 
-        # Columns left to right: the buffer with its last stage outermost, the pull of the ring node,
-        # the stages in the order 1, 3, 2 and the pull of out2. A node's drop is at the left of its
-        # column and the gate riser it feeds at the right, so a node that runs leftwards is short.
-        # Stage 1 feeds the far stage 2, which leaves the ring node short for the buffer and the pull.
-        pmos_height = max(pair[0].ws for pair in stages + buffers) + 0.62
-        well_gap = WELL_GAP if pmos_height >= 3.0 else NWELL_SPACE
+        # Columns left to right: the buffer with its last stage outermost, its coupling capacitor,
+        # the pull of the ring node, the stages in the order 1, 3, 2 and the pull of out2. A node's
+        # drop is at the left of its column and the gate riser it feeds at the right, so a node that
+        # runs leftwards is short. Stage 1 feeds the far stage 2, which leaves the ring node short.
+        stages = [self.stages[k] for k in STAGE_ORDER]
+        order = [self.buffers[2], self.buffers[1], self.enable, self.header, self.buffers[0], "capacitor",
+                 self.pulls[0]] + stages + [self.pulls[1]]
+        tall = max(column.pmos.ws for column in order[:5] + order[6:]) + 0.62 >= 3.0
+        well_space = WELL_GAP if tall else NWELL_SPACE
         u = 0.0
-        self.ptap.x = self.ntaps[0].x = u
+        self.ptaps[0].x = self.ntaps[0].x = u
         u += 1.0 + DEVICE_GAP
-        self.columns = []
-        for item in buffers[::-1] + ["gap", self.pulls[0]] + [stages[k] for k in STAGE_ORDER] + [self.pulls[1]]:
-            if item == "gap":
-                u += well_gap - DEVICE_GAP + 0.05     # well edges 0.31 out from the actives
+        for item in order:
+            if item == "capacitor":
+                # the capacitor stands in the gap between the VDDF and VDDR wells (NW.b1), over a
+                # ptap that keeps the stages within 20 um of one (LU.b)
+                self.coupling.x = self.ptaps[1].x = u
+                u += max(self.coupling.extent + DEVICE_GAP, well_space - 0.5)
                 continue
-            if isinstance(item, Mos):
-                item.x = u
-                u += item.gate_u + 0.145 + DEVICE_GAP
-                continue
-            gate = max(device.width for device in item) + GATE_EXT
-            for device in item:
-                device.x, device.gate_u = u, gate
-            self.columns.append(item)
-            u = u + gate + 0.145 + DEVICE_GAP
-        self.ntaps[1].x = u
+            item.place(u)
+            u += item.extent + DEVICE_GAP
+        self.ntaps[1].x = self.ptaps[2].x = u
         self.extent = u + 1.0
-        self.buffers, self.stages = self.columns[:3][::-1], stages
+        self.columns = [item for item in order if isinstance(item, Column)]
+        pmos = [column.pmos for column in self.columns if column.pmos]
+        nmos = [column.nmos for column in self.columns if column.nmos]
 
-        # heights: NMOS from 0, shields and nodes, PMOS hanging from y_pmos
-        nmos_top = max(pair[1].gate_base + 0.3 for pair in self.columns)
-        self.levels = [nmos_top + 0.5 + k * TRACK_PITCH for k in range(len(TRACKS))]
-        pmos_gate = max(device.gate_base + 0.3 for device in [pair[0] for pair in self.columns] + self.pulls)
+        # heights: NMOS from 0, the node tracks, PMOS hanging from y_pmos
+        nmos_top = max(device.gate_base + 0.3 for device in nmos)
+        self.levels = [nmos_top + 0.5 + k * TRACK_PITCH for k in range(3)]
+        pmos_gate = max(device.gate_base + 0.3 for device in pmos)
         self.y_pmos = self.levels[-1] + 0.5 + pmos_gate
-        self.bottom, self.top = -0.55, self.y_pmos + 0.6
+        self.y_capacitor = self.levels[ring.index("ring")] + 1.38
+        self.bottom = -0.55
+        self.top = max(self.y_pmos + 0.6, self.y_capacitor + self.coupling.top)
 
     def draw(self, y, direction):
-        taps, spans = [], {}
+        taps, spans, jumpers = [], {}, {}
         y_pmos = y + self.y_pmos
-        level = {net: y + self.levels[TRACKS.index(str(k + 1))] for k, net in enumerate(ring)}
-        for item in [self.ptap, self.ntaps[0], self.ntaps[1]] + self.pulls:
-            item.x += self.x
-        for pair in self.columns:
-            for device in pair:
-                device.x += self.x
+        level = {net: y + self.levels[k] for k, net in enumerate(ring)}
 
-        def reach(net, x):
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
+        def reach(net, x, name):
+            """A ring node or a buffer net meets the gap at x on a drop (Metal3) or a riser (Metal1)"""
+            if net in ring:
+                via(name, "Metal4", x, level[net], net)
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+            else:
+                jumpers.setdefault(net, []).append((x, name))
 
-        # columns, each with its drain drop and gate riser
-        for pair in self.columns:
-            pmos, nmos = pair
-            pmos.draw(y_pmos, "up")
-            nmos.draw(y, "down")
-            taps += [pmos.taps["S"], nmos.taps["S"]] + [pmos.taps["D"]] * (pmos.drain == "OUT")
-            _, x, low, low_layer, low_stretch, _ = nmos.taps["D"]
-            _, _, high, high_layer, high_stretch, _ = pmos.taps["D"]
-            wire("Metal3", nmos.drain, x, low, x, high)
-            via(low_layer, "Metal3", x, low, nmos.drain, low_stretch)
-            via(high_layer, "Metal3", x, high, nmos.drain, high_stretch)
-            gate_x, gate_low = nmos.taps["G"][1:3]
-            wire("Metal1", nmos.gate_net, gate_x, gate_low, gate_x, pmos.taps["G"][2], 0.29)
-            if nmos.drain in ring:
-                via("Metal3", "Metal4", x, level[nmos.drain], nmos.drain)
-                reach(nmos.drain, x)
-            if nmos.gate_net in ring:
-                via("Metal1", "Metal4", gate_x, level[nmos.gate_net], nmos.gate_net)
-                reach(nmos.gate_net, gate_x)
+        # columns, each with its gate riser, and its drain drop where both drains are one node
+        for column in self.columns:
+            pmos, nmos = column.pmos, column.nmos
+            for device in column.devices:
+                device.draw(y_pmos if device is pmos else y, "up" if device is pmos else "down")
+                taps += [device.taps[name] for name in "GSD" if name in device.into]
+            if pmos and nmos:
+                gate_x, gate_low = nmos.taps["G"][1:3]
+                wire("Metal1", nmos.gate_net, gate_x, gate_low, gate_x, pmos.taps["G"][2], 0.29)
+                if nmos.gate_net != "inb":
+                    reach(nmos.gate_net, gate_x, "Metal1")
+            ends = [device.taps["D"] for device in column.devices]
+            if len(ends) == 2 and ends[0][0] == ends[1][0]:
+                _, x, high, high_layer, high_stretch, _ = ends[0]
+                _, _, low, low_layer, low_stretch, _ = ends[1]
+                wire("Metal3", ends[0][0], x, low, x, high)
+                via(low_layer, "Metal3", x, low, ends[0][0], low_stretch)
+                via(high_layer, "Metal3", x, high, ends[0][0], high_stretch)
+                reach(ends[0][0], x, "Metal3")
+            else:
+                ends = [device.taps["D"] for device in column.devices if "D" not in device.into]
+                for net, x, at, name, stretch, _ in ends:
+                    # a lone drain reaches its node or the buffer's jumpers on a drop of its own
+                    to = level[net] if net in ring else y + self.levels[1]
+                    wire("Metal3", net, x, at, x, to)
+                    via(name, "Metal3", x, at, net, stretch)
+                    reach(net, x, "Metal3")
 
-        # buffer nodes jump on Metal2 from a drop to the next gate riser
-        for (pmos, nmos), (after, _) in zip(self.buffers[:2], self.buffers[1:]):
-            x = nmos.taps["D"][1]
-            gate_x = after.taps["G"][1]
-            middle = y + self.levels[len(TRACKS) // 2]
-            via("Metal2", "Metal3", x, middle, nmos.drain)
-            via("Metal1", "Metal2", gate_x, middle, nmos.drain)
-            wire("Metal2", nmos.drain, gate_x, middle, x, middle)
+        # the coupling capacitor's top plate sits on the ring track, its bottom plate tab goes to the
+        # first buffer stage's gate riser on Metal3
+        top_tap, bottom_tap = None, None
+        for tap in self.coupling.draw(y + self.y_capacitor, "down"):
+            if tap[0] == "ring":
+                top_tap = tap
+            else:
+                bottom_tap = tap
+        spans["ring"] = (min(spans["ring"][0], top_tap[1]), max(spans["ring"][1], top_tap[1]))
+        rect("Metal3", top_tap[1] - 0.145, top_tap[2] - 0.26, top_tap[1] + 0.145, top_tap[2] + 0.26, "ring")  # M3.d
+        gate_x = self.buffers[0].nmos.taps["G"][1]
+        via("Metal1", "Metal3", gate_x, bottom_tap[2], "inb")
+        wire("Metal3", "inb", gate_x, bottom_tap[2], bottom_tap[1], bottom_tap[2])
 
-        # pulls of the power-down state drop onto their node
-        for device in self.pulls:
-            device.draw(y_pmos, "up")
-            taps += [device.taps["S"], device.taps["G"]]
-            _, x, high, name, stretch, _ = device.taps["D"]
-            wire("Metal3", device.drain, x, high, x, level[device.drain])
-            via(name, "Metal3", x, high, device.drain, stretch)
-            via("Metal3", "Metal4", x, level[device.drain], device.drain)
-            reach(device.drain, x)
+        # buffer nets jump on Metal2, on levels where their spans do not overlap
+        used = []
+        for net, points in sorted(jumpers.items(), key=lambda item: min(x for x, _ in item[1])):
+            if len(points) < 2:
+                continue
+            low, high = min(x for x, _ in points) - 0.3, max(x for x, _ in points) + 0.3
+            index = next(k for k in (1, 0, 2) if all(k != other or high < start or low > end
+                                                      for other, start, end in used))
+            used.append((index, low, high))
+            at = y + self.levels[index]
+            for x, name in points:
+                via(name, "Metal2", x, at, net)
+            wire("Metal2", net, low + 0.3, at, high - 0.3, at)
 
         # taps and wells
-        taps += self.ptap.draw(y, "down")
+        for tap in self.ptaps:
+            taps += tap.draw(y, "down")
         for tap in self.ntaps:
             taps += tap.draw(y_pmos - 0.78, "up")
-        for net, devices in (("VDDF", [pair[0] for pair in self.buffers] + [self.ntaps[0]]),
-                             ("VDDR", [pair[0] for pair in self.stages] + self.pulls + [self.ntaps[1]])):
+        for net, devices in (("VDDF", [self.ntaps[0]] + [column.pmos for column in self.columns[:5]]),
+                             ("VDDR", [column.pmos for column in self.columns[5:]] + [self.ntaps[1]])):
             box = pya.DBox()
             for device in devices:
                 box += device.active(y_pmos - 0.78 if isinstance(device, Tap) else y_pmos).enlarged(0.31, 0.31)
             if min(box.width(), box.height()) >= 3.0:
-                box += devices[-1].active(y_pmos - 0.78).enlarged(1.25, 1.25)
+                box += [tap for tap in devices if isinstance(tap, Tap)][0].active(y_pmos - 0.78).enlarged(1.25, 1.25)
             rect("NWell", box.left, box.bottom, box.right, box.top)
 
-        # node tracks, and any shields over their whole span tied down to the outer ptap
+        # node tracks
         for net, (low, high) in spans.items():
             wire("Metal4", net, low - 0.2, level[net], high + 0.2, level[net])
-        if "S" not in TRACKS:
-            return self.restore(taps)
-        strap = self.ptap.x + 0.5
-        low = strap - 0.2
-        high = max(high for _, high in spans.values()) + 0.4
-        via("Metal1", "Metal3", strap, y + 0.39, "VSS")
-        wire("Metal3", "VSS", strap, y + 0.39, strap, y + self.levels[-1])
-        for k in [k for k, name in enumerate(TRACKS) if name == "S"]:
-            wire("Metal4", "VSS", min(low, strap - 0.2), y + self.levels[k], high, y + self.levels[k])
-            via("Metal3", "Metal4", strap, y + self.levels[k], "VSS")
-        return self.restore(taps)
-
-    def restore(self, taps):
-        for item in [self.ptap, self.ntaps[0], self.ntaps[1]] + self.pulls:
-            item.x -= self.x
-        for pair in self.columns:
-            for device in pair:
-                device.x -= self.x
         return taps
 
 
@@ -613,15 +648,20 @@ row = Row("down")
 row.add(RingBlock())
 rows.append(row)
 
-# starving PMOS and the choked branch of the bias
+# starving PMOS with its rail capacitor, and the choked branch of the bias
 upper = Row("down")
 group = [upper.add(Tap("ntap1", "VDDR")), upper.add(Mos("XPS", ("top", "vbp", "VDDR")))]
 upper.well("VDDR", group)
-upper.cursor += WELL_GAP
+upper.add(Capacitor("XCT", ("top", "VSS")), gap=WELL_GAP)
 group = [upper.add(Mos(name, nets)) for name, nets in (
-    ("XPTOP", ("upper", "gn", "VDDB")), ("XPCH", ("vbp", "vbp", "upper")), ("XPOFF", ("vbp", "EN", "VDDB")))]
+    ("XPTOP", ("upper", "gn", "VDDB")), ("XPCH", ("vbp", "vbp", "upper")), ("XPOFF", ("vbp", "EN", "VDDB")),
+    ("XGPE", ("bias_enb", "EN", "VDDB")))]
 group.append(upper.add(Tap("ntap1", "VDDB")))
 upper.well("VDDB", group)
+upper.cursor += WELL_GAP
+upper.add(Mos("XGNE", ("bias_enb", "EN", "VSS")))
+upper.add(Tap("ptap1", "VSS"))
+upper.add(Capacitor("XCK", ("vbp", "bias_enb")), gap=2.0)
 rows.append(upper)
 
 
@@ -646,13 +686,37 @@ for index, taps in enumerate(taps_by_row):
         sides = channel_nets[channel].setdefault(net, set())
         sides.add("above" if direction == "down" else "below")
 
+# Of two nets fed from both sides, a riser coming down to the lower one crosses the level of the
+# upper one, so it must not share an x with a riser coming up to the upper one.
+risers = [dict() for _ in channel_nets]
+for index, taps in enumerate(taps_by_row):
+    for net, x, y, name, stretch, direction in taps:
+        channel = index if direction == "down" else index + 1
+        risers[channel].setdefault((net, direction), []).append(x)
+
+
+def clashes(order, found):
+    count = 0
+    for k, lower in enumerate(order):
+        for upper in order[k + 1:]:
+            count += sum(abs(a - b) < 0.6 for a in found.get((lower, "down"), [])
+                         for b in found.get((upper, "up"), []))
+    return count
+
+
 tracks = []
-for nets in channel_nets:
+for channel, nets in enumerate(channel_nets):
     def rank(net):
         sides = nets[net]
         group = 0 if sides == {"below"} else (1 if len(sides) == 2 else 2)
         return group, net
-    tracks.append(sorted(nets, key=rank))
+    order = sorted(nets, key=rank)
+    both = [net for net in order if len(nets[net]) == 2]
+    if 1 < len(both) <= 7:
+        best = min(itertools.permutations(both), key=lambda trial: clashes(trial, risers[channel]))
+        start = order.index(both[0])
+        order[start:start + len(both)] = best
+    tracks.append(order)
 
 # heights
 y = 0.0

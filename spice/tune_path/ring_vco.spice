@@ -1,28 +1,39 @@
 .subckt ring_vco VDD VSS EN GN VBP OUT
 
 * RAILS
-* The three inverters share one starved rail on each side. XCVG holds the lower rail, so the
-* ring's mean current is the starving current and the carrier follows current, not thresholds.
-XPS top VBP VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6         ; near-rail drive at the top of the range
+* The three inverters share one starved rail on each side, and both rails are held by a capacitor,
+* so the ring's mean current is the starving current and the carrier follows current, not thresholds.
+XPS top VBP VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20       ; 60 um lost 4% at the ss top
+XCT top VSS cap_cmim w=14u l=14u                            ; 300 fF
 XCVG vg VSS cap_cmim w=14u l=14u                            ; 300 fF
 
 * STAGE 1
-XP1 out1 OUT top VDD sg13_lv_pmos w=2u l=0.13u ng=2         ; small, the ring's speed at ss is its self-load
-XN1 out1 OUT vg VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
-XNS1 vg GN s1 VSS sg13_lv_nmos w=12u l=0.5u ng=2            ; 33 times the master
-XRD1 s1 VSS VSS rppd w=1u l=1u b=0
+XP1 out1 OUT top VDD sg13_lv_pmos w=10.5u l=0.13u ng=6      ; smallest size with 3.6 GHz at both ss corners under the drawn wiring
+XN1 out1 OUT vg VSS sg13_lv_nmos w=7u l=0.13u ng=4
+XNS1 vg GN s1 VSS sg13_lv_nmos w=60u l=0.5u ng=10           ; 33 times the master
+XRD1 s1 VSS VSS rppd w=8u l=1u b=0
 
 * STAGE 2
-XP2 out2 out1 top VDD sg13_lv_pmos w=2u l=0.13u ng=2
-XN2 out2 out1 vg VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
-XNS2 vg GN s2 VSS sg13_lv_nmos w=12u l=0.5u ng=2
-XRD2 s2 VSS VSS rppd w=1u l=1u b=0
+XP2 out2 out1 top VDD sg13_lv_pmos w=10.5u l=0.13u ng=6
+XN2 out2 out1 vg VSS sg13_lv_nmos w=7u l=0.13u ng=4
+XNS2 vg GN s2 VSS sg13_lv_nmos w=60u l=0.5u ng=10
+XRD2 s2 VSS VSS rppd w=8u l=1u b=0
 
 * STAGE 3
-XP3 OUT out2 top VDD sg13_lv_pmos w=2u l=0.13u ng=2
-XN3 OUT out2 vg VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
-XNS3 vg GN s3 VSS sg13_lv_nmos w=12u l=0.5u ng=2
-XRD3 s3 VSS VSS rppd w=1u l=1u b=0
+XP3 OUT out2 top VDD sg13_lv_pmos w=10.5u l=0.13u ng=6
+XN3 OUT out2 vg VSS sg13_lv_nmos w=7u l=0.13u ng=4
+XNS3 vg GN s3 VSS sg13_lv_nmos w=60u l=0.5u ng=10
+XRD3 s3 VSS VSS rppd w=8u l=1u b=0
+
+* ESTIMATED WIRING
+* The drawing's budget for each ring node. Coupling between ring nodes costs about 1.7 times its
+* value, because neighbouring nodes swing 120 degrees apart.
+XWG1 out1 VSS cparasitic c=4f
+XWG2 out2 VSS cparasitic c=4f
+XWG3 OUT VSS cparasitic c=4f
+XWC12 out1 out2 cparasitic c=1.5f
+XWC23 out2 OUT cparasitic c=1.5f
+XWC31 OUT out1 cparasitic c=1.5f
 
 * POWER-DOWN STATE
 * Both rails are off, so the ring is parked high. A node pulled low against one pulled high would

@@ -47,13 +47,15 @@ XPD2 d2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1         ; output stage off w
 * OUTPUT STAGE
 * XPR forces SENSE to VCTRL across R, so its current is VCTRL / R with no threshold in it,
 * and XPM hands the same current to the master.
-XPR FB d2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1             ; wide, for headroom at the top at ss_cold
-XPM GN d2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1
-XR FB VSS VSS rppd w=0.5u l=985u b=0                        ; 500 kohm, rppd for its tight corner
+XPR FB d2 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4            ; wide, for headroom at the top at ss_cold
+XPM GN d2 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+XR FB VSS VSS rppd w=0.5u l=178u b=0                        ; 90 kohm, rppd for its tight corner
 
 * COMPENSATION
-XCM d2 cm cap_cmim w=6u l=6u                                ; Miller, 54 fF
-XRZ cm FB VSS rppd w=0.5u l=360u b=0                        ; nulling resistor
+* The dominant pole sits on the output PMOS gates. A Miller capacitor to FB would draw its current
+* through XPR, and XPM would copy it into the master, so the carrier would follow dVCTRL/dt.
+* The capacitor returns to enb, so the enable edge kicks d2 from VDD near its running level.
+XCC d2 enb cap_cmim w=6u l=6u                               ; 54 fF
 
 * WAKE BOOST
 * For about 60 ns after EN rises, XNXA and XNXB add several microamperes to the tails, so the
@@ -73,8 +75,8 @@ XPF GN pb VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1           ; keeps the bias rati
 
 * MASTER
 * One hundredth of the ring's starving NMOS, with the same length and degeneration.
-XM GN GN sm VSS sg13_lv_nmos w=0.36u l=0.5u ng=1
-XRM sm VSS VSS rppd w=1u l=33u b=0
+XM GN GN sm VSS sg13_lv_nmos w=1.8u l=0.5u ng=1
+XRM sm VSS VSS rppd w=2u l=8.3u b=0                         ; 33 times XRD
 XNGOFF GN enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends tune_converter

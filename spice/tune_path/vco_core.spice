@@ -7,5 +7,5 @@
 Xconverter VDDB VSS EN VCTRL gn fb fb tune_converter
 Xbias VDDB VSS EN gn vbp bias_gen
 Xring VDDR VSS EN gn vbp ring ring_vco
-Xbuffer VDDF VSS ring OUT rf_buffer
+Xbuffer VDDF VSS EN ring OUT rf_buffer
 .ends vco_core
