@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_pa_hv ff_hot_pa_lv ss_cold_bcs ff_hot_wcs
 SIGNOFF := PATH=$(BIN):$$PATH signoff
 
-.PHONY: venv test signoff check sim-tt figures layout crossings long-burst tune-path layout-tune-path tune-path-wiring clean
+.PHONY: venv test signoff check sim-tt figures layout crossings long-burst tune-path layout-tune-path tune-path-wiring tune-path-picture clean
 
 venv: $(VENV)/.installed
 
@@ -54,6 +54,10 @@ tune-path: venv tune-path-wiring
 layout-tune-path:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core_tune_path.py -rd output=build/gds/vco_core_tune_path.gds
+
+tune-path-picture:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core_tune_path.py -rd output=build/gds/vco_core_tune_path.gds -rd png=doc/vco_core_layout.png
 
 # The ring nodes' wiring from the extracted netlist, held to its budget in fF
 tune-path-wiring: venv layout-tune-path
