@@ -496,16 +496,17 @@ class Column:
             device.x = x
 
 
+# alone in its row, so its columns are placed from x = 0
 class RingBlock:
     def __init__(self):
         self.x = 0.0
         up, down = {"S": "up"}, {"S": "down"}
         self.stages = [Column(Mos("XP", (ring[k], ring[k - 1], "top"), flip=True, into=up),
                               Mos("XN", (ring[k], ring[k - 1], "vg"), into=down)) for k in range(3)]
-        self.enable = Column(Mos("XBPE", ("enb", "EN", "VDDF"), flip=True, into={"S": "up", "G": "up"}),
-                             Mos("XBNE", ("enb", "EN", "VSS"), into=down))
-        self.header = Column(Mos("XBPH", ("hs", "enb", "VDDF"), flip=True, into={"S": "up", "D": "up"}),
-                             Mos("XBNPD", ("mid1", "enb", "VSS"), into=down))
+        self.enable = Column(Mos("XBPE", ("buffer_enb", "EN", "VDDF"), flip=True, into={"S": "up", "G": "up"}),
+                             Mos("XBNE", ("buffer_enb", "EN", "VSS"), into=down))
+        self.header = Column(Mos("XBPH", ("hs", "buffer_enb", "VDDF"), flip=True, into={"S": "up", "D": "up"}),
+                             Mos("XBNPD", ("mid1", "buffer_enb", "VSS"), into=down))
         self.buffers = [Column(Mos("XBP1", ("mid1", "inb", "hs"), flip=True, into=up),
                                Mos("XBN1", ("mid1", "inb", "VSS"), into={"S": "down", "G": "down", "D": "down"})),
                         Column(Mos("XBP2", ("mid2", "mid1", "VDDF"), flip=True, into=up),
