@@ -111,6 +111,7 @@ NWELL_SPACE = 1.8     # NWells on different nets without nBuLay (NW.b1)
 STAGE_ORDER = (0, 2, 1)  # ring stage columns, left to right
 MARGIN = 0.7          # row edge to the nearest track
 SPINE_PITCH = 0.5     # Metal4 spines left of the rows
+QUIET = {"pb", "nb", "d1", "d2", "fb"}  # the converter's high-impedance nets and its sense, set apart
 WELL_GAP = 3.2        # NWells on different nets, wide for NBL.c between their ntaps
 RESISTOR_GAP = 1.5
 SEGMENT_SPACE = 0.85  # SalBlock space (Sal.b) between segments
@@ -725,7 +726,7 @@ track_y = []
 for index, nets in enumerate(tracks):
     levels, level = {}, y + MARGIN - TRACK
     for k, net in enumerate(nets):
-        level += TRACK
+        level += 2 * TRACK if k and (net in QUIET or nets[k - 1] in QUIET) else TRACK
         levels[net] = level
     track_y.append(levels)
     if index < len(rows):
@@ -764,14 +765,18 @@ for net, channels in spread.items():
         levels = [track_y[channel][net] for channel in channels]
         spans[net] = (min(levels), max(levels))
 
-# spines that do not overlap share a column
+# Spines that do not overlap share a column. A quiet net's spine keeps the columns on either side
+# free along its span.
 spine_x, column_free = {}, []
 for net in sorted(spans, key=lambda net: spans[net]):
     low, high = spans[net]
-    slot = next((k for k, free in enumerate(column_free) if free < low - 1.0), len(column_free))
-    if slot == len(column_free):
-        column_free.append(high)
-    column_free[slot] = high
+    reach = 1 if net in QUIET else 0
+    slot = next(k for k in range(reach, len(column_free) + reach + 1)
+                if all(column_free[j] < low - 1.0 for j in range(k - reach, k + reach + 1) if j < len(column_free)))
+    while len(column_free) <= slot + reach:
+        column_free.append(-1e9)
+    for j in range(slot - reach, slot + reach + 1):
+        column_free[j] = max(column_free[j], high)
     spine_x[net] = -1.0 - slot * SPINE_PITCH
 for channel, nets in enumerate(ends):
     for net, (low, high) in nets.items():
