@@ -24,8 +24,8 @@ SIZES = [
     ("XNTA", "nmos", "1u", "2u", 1),
     ("XNA1", "nmos", "2u", "0.5u", 1),
     ("XNA2", "nmos", "2u", "0.5u", 1),
-    ("XRA1", "rhigh", "0.5u", "90u", 1),
-    ("XRA2", "rhigh", "0.5u", "90u", 1),
+    ("XRA1", "rhigh", "0.5u", "45u", 1),
+    ("XRA2", "rhigh", "0.5u", "45u", 1),
     ("XPF1", "pmos", "1u", "0.5u", 1),
     ("XPF2", "pmos", "1u", "0.5u", 1),
     ("XNFD", "nmos", "0.5u", "0.13u", 1),
@@ -36,15 +36,16 @@ SIZES = [
     ("XNTB", "nmos", "1u", "2u", 1),
     ("XNB1", "nmos", "2u", "0.5u", 1),
     ("XNB2", "nmos", "2u", "0.5u", 1),
-    ("XRB1", "rhigh", "0.5u", "90u", 1),
-    ("XRB2", "rhigh", "0.5u", "90u", 1),
+    ("XRB1", "rhigh", "0.5u", "45u", 1),
+    ("XRB2", "rhigh", "0.5u", "45u", 1),
     ("XPL1", "pmos", "1u", "1u", 1),
     ("XPL2", "pmos", "1u", "1u", 1),
     ("XPD2", "pmos", "0.3u", "0.13u", 1),
-    ("XPR", "pmos", "20u", "0.5u", 4),
-    ("XPM", "pmos", "20u", "0.5u", 4),
-    ("XR", "rppd", "0.5u", "178u", 1),
-    ("XCC", "cmim", "6u", "6u", 1),
+    ("XPR", "pmos", "14u", "0.35u", 2),
+    ("XPM", "pmos", "28u", "0.35u", 4),
+    ("XR", "rppd", "0.5u", "154u", 1),
+    ("XCC", "cmim", "7u", "7u", 1),
+    ("XCV", "cmim", "3u", "3u", 1),
     ("XCB", "cmim", "8u", "8u", 1),
     ("XRBS", "rhigh", "0.5u", "120u", 1),
     ("XPRB", "pmos", "0.5u", "0.13u", 1),
@@ -54,8 +55,8 @@ SIZES = [
     ("XNXA", "nmos", "0.3u", "2u", 1),
     ("XNXB", "nmos", "0.3u", "2u", 1),
     ("XPF", "pmos", "0.15u", "4u", 1),
-    ("XM", "nmos", "1.8u", "0.5u", 1),
-    ("XRM", "rppd", "2u", "8.3u", 1),
+    ("XM", "nmos", "3.6u", "0.5u", 1),
+    ("XRM", "rppd", "4u", "8.3u", 1),
     ("XNGOFF", "nmos", "0.3u", "0.13u", 1),
     # bias
     ("XPTOP", "pmos", "0.3u", "0.5u", 1),
@@ -417,8 +418,8 @@ rows.append(row)
 # converter capacitors, the compensation under the amplifier to keep d2 short, the wake boost,
 # and the starved lower rail's capacitor
 row = Row("down")
-for name, nets in (("XCC", ("d2", "tune_enb")), ("XCPB", ("pb", "tune_enb")), ("XCB", ("bst", "VSS")),
-                   ("XCVG", ("vg", "VSS"))):
+for name, nets in (("XCC", ("d2", "tune_enb")), ("XCV", ("d2", "VDDB")), ("XCPB", ("pb", "tune_enb")),
+                   ("XCB", ("bst", "VSS")), ("XCVG", ("vg", "VSS"))):
     row.add(Capacitor(name, nets), gap=2.0)
 row.add(Tap("ptap1", "VSS"))
 for name, nets in (("XNBR", ("bst", "tune_enb", "VSS")), ("XNBS", ("boost", "bst", "VSS")),

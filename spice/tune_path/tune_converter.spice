@@ -21,8 +21,8 @@ XNBOFF nb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XNTA ta nb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XNA1 d1 SENSE ea1 VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XNA2 d2 VCTRL ea2 VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XRA1 ea1 ta VSS rhigh w=0.5u l=90u b=0                      ; degeneration, slew rate at low gm
-XRA2 ea2 ta VSS rhigh w=0.5u l=90u b=0
+XRA1 ea1 ta VSS rhigh w=0.5u l=45u b=0                      ; degeneration, slew rate at low gm
+XRA2 ea2 ta VSS rhigh w=0.5u l=45u b=0
 
 * PAIR B, SHIFTED UP ONE VSG
 * Serves the bottom of the range. The two followers match, so their drops cancel.
@@ -36,8 +36,8 @@ XPU2 s2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNTB tb nb VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XNB1 d1 s1 eb1 VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XNB2 d2 s2 eb2 VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XRB1 eb1 tb VSS rhigh w=0.5u l=90u b=0
-XRB2 eb2 tb VSS rhigh w=0.5u l=90u b=0
+XRB1 eb1 tb VSS rhigh w=0.5u l=45u b=0
+XRB2 eb2 tb VSS rhigh w=0.5u l=45u b=0
 
 * MIRROR LOAD
 XPL1 d1 d1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1
@@ -47,15 +47,17 @@ XPD2 d2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1         ; output stage off w
 * OUTPUT STAGE
 * XPR forces SENSE to VCTRL across R, so its current is VCTRL / R with no threshold in it,
 * and XPM hands the same current to the master.
-XPR FB d2 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4            ; wide, for headroom at the top at ss_cold
-XPM GN d2 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
-XR FB VSS VSS rppd w=0.5u l=178u b=0                        ; 90 kohm, rppd for its tight corner
+XPR FB d2 VDD VDD sg13_lv_pmos w=14u l=0.35u ng=2           ; wide, for headroom at the top at ss_cold
+XPM GN d2 VDD VDD sg13_lv_pmos w=28u l=0.35u ng=4           ; twice XPR, the master takes 1/50 of the ring
+XR FB VSS VSS rppd w=0.5u l=154u b=0                        ; 78 kohm, rppd for its tight corner
 
 * COMPENSATION
 * The dominant pole sits on the output PMOS gates. A Miller capacitor to FB would draw its current
 * through XPR, and XPM would copy it into the master, so the carrier would follow dVCTRL/dt.
-* The capacitor returns to enb, so the enable edge kicks d2 from VDD near its running level.
-XCC d2 enb cap_cmim w=6u l=6u                               ; 54 fF
+* Most of it returns to enb, so the enable edge kicks d2 from VDD near its running level. All of it
+* on enb kicked d2 0.13 V too far, and FB overshot to 1 V at ss_cold.
+XCC d2 enb cap_cmim w=7u l=7u                               ; 74 fF
+XCV d2 VDD cap_cmim w=3u l=3u                               ; 14 fF
 
 * WAKE BOOST
 * For about 60 ns after EN rises, XNXA and XNXB add several microamperes to the tails, so the
@@ -74,9 +76,10 @@ XNXB tb boost VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 XPF GN pb VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1           ; keeps the bias ratio at the bottom of the range
 
 * MASTER
-* One hundredth of the ring's starving NMOS, with the same length and degeneration.
-XM GN GN sm VSS sg13_lv_nmos w=1.8u l=0.5u ng=1
-XRM sm VSS VSS rppd w=2u l=8.3u b=0                         ; 33 times XRD
+* One fiftieth of the ring's starving NMOS, with the same length and degeneration. At 1/100 its
+* conductance against the 0.8 pF of starving gates on GN made a pole near 12 MHz.
+XM GN GN sm VSS sg13_lv_nmos w=3.6u l=0.5u ng=1
+XRM sm VSS VSS rppd w=4u l=8.3u b=0                         ; 17 times XRD
 XNGOFF GN enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends tune_converter
