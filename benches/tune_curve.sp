@@ -2,7 +2,7 @@ tune_curve: vco_core carrier, supply currents and VBP over a VTUNE staircase fro
 .include spice/pa.spice
 .include benches/lmatch.spice
 
-* The first step also holds the wake, so it is read from 150 ns after EN.
+* The first step also holds the wake, so it lasts 150 ns.
 .param vlo=0.15 vhi={vdd-0.15} nstep=10 tstep=40n tlead=110n
 .csparam tstop={tlead+nstep*tstep}
 

@@ -75,8 +75,6 @@ SIZES = [
     ("XN", "nmos", "7u", "0.13u", 4),
     ("XNS", "nmos", "60u", "0.5u", 10),
     ("XRD", "rppd", "8u", "1u", 1),
-    ("XPUP", "pmos", "0.3u", "0.13u", 1),
-    ("XPUP2", "pmos", "0.3u", "0.13u", 1),
     # buffer
     ("XBPE", "pmos", "0.5u", "0.13u", 1),
     ("XBNE", "nmos", "0.3u", "0.13u", 1),
@@ -515,19 +513,16 @@ class RingBlock:
                                Mos("XBN2", ("mid2", "mid1", "VSS"), into=down)),
                         Column(Mos("XBP3", ("OUT", "mid2", "VDDF"), flip=True, into={"S": "up", "D": "up"}),
                                Mos("XBN3", ("OUT", "mid2", "VSS"), into=down))]
-        self.pulls = [Column(Mos("XPUP", ("ring", "EN", "VDDR"), flip=True, into={"S": "up", "G": "up"})),
-                      Column(Mos("XPUP2", ("out2", "EN", "VDDR"), flip=True, into={"S": "up", "G": "up"}))]
         self.coupling = Capacitor("XBCC", ("ring", "inb"))
         self.ptaps = [Tap("ptap1", "VSS") for _ in range(3)]
         self.ntaps = [Tap("ntap1", "VDDF"), Tap("ntap1", "VDDR")]
 
-        # Columns left to right: the buffer with its last stage outermost, its coupling capacitor,
-        # the pull of the ring node, the stages in the order 1, 3, 2 and the pull of out2. A node's
-        # drop is at the left of its column and the gate riser it feeds at the right, so a node that
-        # runs leftwards is short. Stage 1 feeds the far stage 2, which leaves the ring node short.
+        # Columns left to right: the buffer with its last stage outermost, its coupling capacitor and
+        # the stages in the order 1, 3, 2. A node's drop is at the left of its column and the gate
+        # riser it feeds at the right, so a node that runs leftwards is short. Stage 1 feeds the far
+        # stage 2, which leaves the ring node short for the buffer.
         stages = [self.stages[k] for k in STAGE_ORDER]
-        order = [self.buffers[2], self.buffers[1], self.enable, self.header, self.buffers[0], "capacitor",
-                 self.pulls[0]] + stages + [self.pulls[1]]
+        order = [self.buffers[2], self.buffers[1], self.enable, self.header, self.buffers[0], "capacitor"] + stages
         tall = max(column.pmos.ws for column in order[:5] + order[6:]) + 0.62 >= 3.0
         well_space = WELL_GAP if tall else NWELL_SPACE
         u = 0.0

@@ -36,9 +36,7 @@ XWC23 out2 OUT cparasitic c=1.5f
 XWC31 OUT out1 cparasitic c=1.5f
 
 * POWER-DOWN STATE
-* Both rails are off, so the ring is parked high. A node pulled low against one pulled high would
-* feed the top rail backwards through an inverter PMOS.
-XPUP OUT EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1         ; node driving the buffer high
-XPUP2 out2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* Both rails and every ring node float, held only by leakage. Parking nodes high through pull-ups
+* let them feed the 180 um of starving NMOS, 3.1 uA at ff_hot, against 0.36 uA for the floating ring.
 
 .ends ring_vco
