@@ -57,7 +57,7 @@ layout-tune-path:
 
 tune-path-picture:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core_tune_path.py -rd output=build/gds/vco_core_tune_path.gds -rd png=doc/vco_core_layout.png
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core_tune_path.py -rd output=build/gds/vco_core_tune_path.gds -rd png=doc/vco_core_tune_path_layout.png
 
 # The ring nodes' wiring from the extracted netlist, held to its budget in fF
 tune-path-wiring: venv layout-tune-path

@@ -482,3 +482,66 @@ core) showed no fault.
      - minor
      - Correct the note.
      - Fixed in the tune-path note.
+
+Review of the corner work
+-------------------------
+
+The corner work was run again on a clean clone and read as netlists, layout and failure notes. Its
+drawn core (direct drive) signed off DRC and LVS, and the threshold-free tune path sat beside it
+outside CI. The bound that the failure notes put on the ring's speed was checked with short runs of
+a three-stage ring alone (mos_ss, 1.08 V, both temperatures, starving devices fully on, both shared
+rails decoupled by 300 fF, a 1.2 um / 0.6 um buffer inverter as the load), and one reviewer who had
+no part in the work ran the tune converter with a resized ring. The rows below are numbered within
+this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 16 22 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - V1
+     - cover_high was called out of reach on a sweep that stopped at 4 um inverters, where the
+       node capacitance is mostly wiring. At ss and 1.08 V, 6 um / 9 um inverters on decoupled
+       rails give 4.11 GHz with 6 fF to ground a node, and 3.73 GHz with 4 fF to ground and 2 fF
+       to each neighbour.
+     - blocks cover_high and every corner row behind it
+     - Size the ring against the drawn wiring, sweeping 4 to 12 um NMOS with both rails decoupled
+       and the wiring budget as estimated loads, and take the smallest size that gives 3.6 GHz at
+       both ss corners.
+     - STATE_V1
+   * - V2
+     - The converter's full scale was set for the small ring. With 6 um / 9 um inverters the
+       carrier at ss_hot tops out at 2.26 GHz at 0.93 V (292 uA), and FB sits 104 mV above VCTRL,
+       so the loop no longer regulates.
+     - blocks cover_high with any larger ring
+     - Rescale R and the output PMOS for about 0.5 mA at the ss top, then check phase margin,
+       wake, bias ratio and FB less VCTRL at the 3.25 GHz point.
+     - STATE_V2
+   * - V3
+     - Coupling between ring nodes costs about 1.7 times its value, because neighbouring nodes
+       swing 120 degrees apart. 3 fF to each neighbour takes the 6 um / 9 um ring from 4.11 to
+       3.35 GHz at ss_hot, and the first drawing of the revision had 5 to 8 fF a node.
+     - blocks cover_high once drawn
+     - A compact ring with each node's track shielded. At most 4 fF to ground and 1.5 fF to any
+       other ring node on the extracted netlist, printed by the layout check.
+     - STATE_V3
+   * - V4
+     - A run store in the measurement package handed one bench's ngspice run to another bench,
+       and to another corner of the same process, whenever the uncommented deck text matched. A
+       run read under another bench's name is no evidence for that bench, and the recorded
+       CPU-minutes left out the copied runs.
+     - sign-off evidence and the CPU budget
+     - Remove the store. Each bench simulates everything it reads, and the time is cut by shorter
+       runs and fewer steps.
+     - STATE_V4
+   * - V5
+     - CI signed off a core that cannot meet the corner rows, while the core that can was built
+       and drawn outside CI, with two sets of block files and two layout scripts.
+     - blocks the corner rows in CI
+     - The revision becomes the core, with one set of block files, one layout script and one
+       vco_core configuration, and the layout fault remade on it.
+     - STATE_V5

@@ -162,7 +162,10 @@ def vco_tune(folder, feedback=None):
         report("kvco_ghz_per_v", curve.gain(centre) / 1e9)
         report("ring_3g25_ua", 1e6 * float(np.interp(centre, volts, [step[2] for step in steps])))
         report("buffer_3g25_ua", 1e6 * float(np.interp(centre, volts, [step[4] for step in steps])))
-        report("vbp_line_mv", 1e3 * line_departure(volts, vbp, centre))
+        try:
+            report("vbp_line_mv", 1e3 * line_departure(volts, vbp, centre))
+        except WaveformError as error:
+            missing.append(f"vbp_line_mv ({error})")
         if feedback:
             gap = np.array(step_averages(columns, f"v({feedback})")) - np.array(step_averages(columns, "v(vctrl)"))
             report("fb_less_vctrl_mv", 1e3 * float(np.interp(centre, levels, gap)))

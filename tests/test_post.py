@@ -371,3 +371,12 @@ def test_present_core_says_it_has_no_feedback_node(tmp_path, capsys):
     post.vco_tune(tmp_path)
     captured = capsys.readouterr()
     assert "no fb_less_vctrl_mv" in captured.err and "fb_less_vctrl_mv =" not in captured.out
+
+
+def test_vbp_line_near_the_range_end_is_a_note(tmp_path, capsys):
+    # 3.25 GHz sits near the bottom step, so only two steps lie within the straight-line window
+    staircase_case(tmp_path, steps_ghz=[3.2, 3.5, 3.8, 4.1])
+    post.vco_tune(tmp_path)
+    captured = capsys.readouterr()
+    assert "vbp_line_mv =" not in captured.out and "fewer than 3 for a straight line" in captured.err
+    assert "kvco_ghz_per_v =" in captured.out and "fmax_ghz = 4.1" in captured.out

@@ -25,16 +25,6 @@ XN3 OUT out2 vg VSS sg13_lv_nmos w=7u l=0.13u ng=4
 XNS3 vg GN s3 VSS sg13_lv_nmos w=60u l=0.5u ng=10
 XRD3 s3 VSS VSS rppd w=8u l=1u b=0
 
-* ESTIMATED WIRING
-* The drawing's budget for each ring node. Coupling between ring nodes costs about 1.7 times its
-* value, because neighbouring nodes swing 120 degrees apart.
-XWG1 out1 VSS cparasitic c=4f
-XWG2 out2 VSS cparasitic c=4f
-XWG3 OUT VSS cparasitic c=4f
-XWC12 out1 out2 cparasitic c=1.5f
-XWC23 out2 OUT cparasitic c=1.5f
-XWC31 OUT out1 cparasitic c=1.5f
-
 * POWER-DOWN STATE
 * Both rails and every ring node float, held only by leakage. Parking nodes high through pull-ups
 * let them feed the 180 um of starving NMOS, 3.1 uA at ff_hot, against 0.36 uA for the floating ring.
