@@ -441,7 +441,10 @@ core) showed no fault.
        read from a carrier
      - A PMOS bias that tracks the starving NMOS at every corner, or a self-biased first buffer
        stage. vco_tune should ask for about 80% of VDD_OSC at OUT and a 40 to 60% duty cycle.
-     - vco_tune with a swing and duty check at every corner. Open.
+     - vco_tune with a swing and duty check at every corner (the post leaves out a step under 80%
+       of VDD_OSC or outside 40 to 60%). The resized revision's self-biased buffer input gives 96
+       to 97% and 50 to 51% at 0.15 V at every corner on the schematic, but its drawing loses the
+       carrier at the ss tops (failure notes). Open.
    * - R2
      - The sweep grows with the sub-carrier's rate. A 0.125 V triangle on VCTRL gives 768 MHz
        peak to peak at 0.5 MHz and 953 MHz at 2 MHz at tt (1.24 times), 778 and 971 MHz at
@@ -452,14 +455,18 @@ core) showed no fault.
        trim step); the deviation model misses it
      - Take the compensation current off the feedback node and cut its capacitance to about
        3 ns of R times C. A triangle bench at both rates that holds the ratio within 5%.
-     - A triangle bench at both rates, and dev05 and dev2 after the revision lands. Open.
+     - A 0.1 V triangle on VCTRL of the resized revision gives 0.973 (tt) and 0.966 (ss_hot)
+       times the 0.5 MHz deviation at 2 MHz (design deck, schematic). dev05 and dev2 after the
+       revision lands. Open.
    * - R3
      - Ten mismatch seeds (DC) move the ring current by 14.6% sigma at tt, 0.20 V (worst -22%
        and +31%), with the converter's offset spanning -4 to +21 mV. At ff_hot the bias ratio
        moves -18% to +21% of nominal, about 8.9% on the worst seed.
      - fails bias_ratio on some dice at ff_hot, where the mismatch rows do not run
      - About four times the master's area, or about 0.1 V of source degeneration.
-     - vco_tune over ten seeds, and a mismatch look at ff_hot. Open.
+     - vco_tune over ten seeds at tt on the resized revision (schematic): fmin 1.83 to 2.15 GHz,
+       fmax 5.47 to 5.61 GHz, bias ratio 4.87 to 5.12%. Not run at ff_hot. Open until the
+       revision lands.
    * - R4
      - The revised plan states the range from 0.20 V, while the revision's benches start at
        0.15 V. At 0.20 V the ff_hot staircase gives about 2.87 GHz, 4% under the 3.0 GHz row,
@@ -475,7 +482,8 @@ core) showed no fault.
      - misses the 100 ns of the bias and ring; tx_wake tests only the 3.25 GHz point
      - Park the amplifier's output and VBP near their running levels, or pull them down during
        the boost. Run tx_wake at the 3.0 GHz point as well.
-     - tx_wake at two points. Open.
+     - tx_wake at two points. The resized revision comes within 1% in 150 ns at the ss_cold
+       bottom and 172 to 174 ns at the ss tops (design deck, schematic). Open.
    * - R6
      - The note's "up to 113 mV" of tracking error at the top understates it: 148 mV at 1.1 V at
        ff_hot.
@@ -512,7 +520,11 @@ this review.
      - Size the ring against the drawn wiring, sweeping 4 to 12 um NMOS with both rails decoupled
        and the wiring budget as estimated loads, and take the smallest size that gives 3.6 GHz at
        both ss corners.
-     - STATE_V1
+     - The ring sweep is in the failure notes (VCO core). 7 um / 10.5 um inverters on 3 x 60 um
+       starving NMOS and a 100 um XPS give 3.535 and 3.545 GHz at the ss_cold and ss_hot tops
+       through the converter (tune curve, schematic with the estimated wiring), short of the
+       3.6 GHz aim and above the 3.5 GHz row. The drawn ring runs at 3.95 GHz at the ss_hot top
+       (extracted). Open: the revision is not the core yet.
    * - V2
      - The converter's full scale was set for the small ring. With 6 um / 9 um inverters the
        carrier at ss_hot tops out at 2.26 GHz at 0.93 V (292 uA), and FB sits 104 mV above VCTRL,
@@ -520,7 +532,11 @@ this review.
      - blocks cover_high with any larger ring
      - Rescale R and the output PMOS for about 0.5 mA at the ss top, then check phase margin,
        wake, bias ratio and FB less VCTRL at the 3.25 GHz point.
-     - STATE_V2
+     - 78 kohm, 14 um and 28 um output PMOS, the master at 1/50 of the ring. On the schematic:
+       tune_loop 50.1 degrees or more at every corner, FB less VCTRL -3.7 and +4.8 mV at the
+       ss_cold and ss_hot 3.25 GHz points, bias ratio 6.27% at most (ss_hot top), wake 39 to
+       174 ns (ss tops slowest). The drawn converter does not regulate over the bottom 0.26 V at
+       ss_cold (failure notes). Open.
    * - V3
      - Coupling between ring nodes costs about 1.7 times its value, because neighbouring nodes
        swing 120 degrees apart. 3 fF to each neighbour takes the 6 um / 9 um ring from 4.11 to
@@ -528,7 +544,10 @@ this review.
      - blocks cover_high once drawn
      - A compact ring with each node's track shielded. At most 4 fF to ground and 1.5 fF to any
        other ring node on the extracted netlist, printed by the layout check.
-     - STATE_V3
+     - The drawn revision (``make tune-path-wiring``) holds 1.8 to 2.7 fF from each ring node to
+       VSS and 0.80 fF at most between ring nodes, with 3.0 to 3.6 fF more to other nets (mostly
+       the shared rails inside the inverters). Met with the budget read as VSS, and the extracted
+       ring is faster than the estimate. Open until the revision is the core.
    * - V4
      - A run store in the measurement package handed one bench's ngspice run to another bench,
        and to another corner of the same process, whenever the uncommented deck text matched. A
@@ -537,11 +556,16 @@ this review.
      - sign-off evidence and the CPU budget
      - Remove the store. Each bench simulates everything it reads, and the time is cut by shorter
        runs and fewer steps.
-     - STATE_V4
+     - The store is removed, and each bench simulates what it reads. The trim code is searched in
+       about three swing runs and the long runs are shorter (failure notes, Benches). Met; the
+       README quotes the clean-clone CI run.
    * - V5
      - CI signed off a core that cannot meet the corner rows, while the core that can was built
        and drawn outside CI, with two sets of block files and two layout scripts.
      - blocks the corner rows in CI
      - The revision becomes the core, with one set of block files, one layout script and one
        vco_core configuration, and the layout fault remade on it.
-     - STATE_V5
+     - Open. The revision's drawn core loses its carrier at the ss tops (the buffer) and does not
+       regulate at the ss_cold bottom (the converter), so CI still signs off the direct drive, and
+       the revision stays in ``spice/tune_path/`` and ``layout/vco_core_tune_path.py`` with
+       ``make tune-path``.

@@ -215,12 +215,99 @@ VCO core
   node carries 5 to 8 fF of wiring, about half of it coupling between nodes, against a few fF of
   device capacitance on the small inverters. A schematic ring with 3 fF added on each node tops out
   at 3.0 GHz at ss_cold with these inverters and at 3.3 GHz with 4 um by 3 um ones (starving devices
-  fully on, before the bias generator's 6%), so no sizing of a three-stage inverter ring with this
-  buffer reaches 3.5 GHz at ss_cold once it is drawn. Two pseudo-differential stages with
-  cross-coupled latches, whose period is four stage delays, gave 3.25 GHz at best under the same
-  load and latched with latches under 0.6 of the main inverters. The ring alone, with no buffer,
-  reaches 3.39 GHz at ss_cold with 3 fF a node, and with 2 fF a node and the light buffer 3.49 GHz,
-  both with the starving devices fully on.
+  fully on, before the bias generator's 6%). Two pseudo-differential stages with cross-coupled
+  latches, whose period is four stage delays, gave 3.25 GHz at best under the same load and latched
+  with latches under 0.6 of the main inverters. That sweep stopped at 4 um inverters, where the
+  wiring still outweighs the devices, and its conclusion that no drawn three-stage ring reaches
+  3.5 GHz at ss_cold was wrong (next note).
+- **The ring's speed bound was read from a sweep that stopped too early.** Ring-alone decks at ss,
+  1.08 V, with 4 fF to VSS and 1.5 fF to each other ring node on every node, both shared rails on
+  300 fF, the buffer and output stage as the load, PMOS 1.5 times the NMOS and the starving gates at
+  VDD_OSC give (ss_cold / ss_hot):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Inverter NMOS
+       - 3 x 24 um starving NMOS, 40 um XPS
+       - 3 x 60 um starving NMOS, 100 um XPS
+       - Ring current, larger rail devices
+     * - 4 um
+       - 3.11 / 3.15 GHz
+       - 3.28 / 3.32 GHz
+       - 0.36 mA
+     * - 5 um
+       - 3.24 / 3.28 GHz
+       - 3.44 / 3.49 GHz
+       - 0.45 mA
+     * - 6 um
+       - 3.34 / 3.39 GHz
+       - 3.58 / 3.65 GHz
+       - 0.52 mA
+     * - 7 um
+       - 3.33 / 3.38 GHz
+       - 3.61 / 3.68 GHz
+       - 0.59 mA
+     * - 8 um
+       - 3.36 / 3.42 GHz
+       - 3.67 / 3.75 GHz
+       - 0.66 mA
+     * - 10 um
+       - 3.32 / 3.39 GHz
+       - 3.68 / 3.77 GHz
+       - 0.77 mA
+     * - 12 um
+       - 3.27 / 3.34 GHz
+       - 3.67 / 3.77 GHz
+       - 0.89 mA
+
+  The rail devices and the starving degeneration set the bound as much as the inverters do: with
+  the small rail devices the ring saturates near 3.4 GHz whatever the inverters, because the rails
+  lose 70 to 130 mV. Past 8 um the inverters stop helping. 7 um inverters in 4 and 6 fingers give
+  3.65 / 3.72 GHz at 0.59 mA and were taken. Through the converter the ss top is then 3.535 and
+  3.545 GHz on the schematic with the estimated wiring, limited by the ring's own rails (lower rail
+  near 0.06 V, master's gate near 0.5 V). Neither 8 um inverters (3.546 GHz), 72 um starving
+  devices (3.541), 40 um output PMOS (3.542), 600 fF rails (3.531) nor 6 and 8 fingers (3.502)
+  moved it at ss_cold. The drawing of this ring holds 1.8 to 2.7 fF to VSS and at most 0.80 fF
+  between ring nodes, lighter than the estimate, and its extracted ring runs at 3.95 GHz at the
+  ss_hot top.
+- **The ring's top rail starved at the bottom of the range.** A bias copy of a quarter of the master
+  left the ring at 15 uA at 0.32 V at ss_hot, so the carrier followed the PMOS. The choked branch's
+  NMOS now copies half of the master, and XPCH is wider.
+- **The converter's compensation fed the master.** With the Miller network on the feedback node the
+  sweep at 2 MHz was 1.24 times that at 0.5 MHz. The network is gone, the output PMOS gates carry
+  the compensation (74 fF to the inverted enable, which also kicks them at the edge, and 14 fF to
+  VDD), and the master runs at 1/50 of the ring, which moved the pole at its gate from about 12 MHz
+  upward. A 0.1 V triangle on VCTRL now gives 2 MHz to 0.5 MHz ratios of 0.973 at tt and 0.966 at
+  ss_hot (schematic). With the whole capacitor to VDD the gates took 150 ns to fall, and with all
+  of it to the inverted enable FB overshot to 1 V, hence the split. A boost follower on the
+  master's gate overshot and collapsed VBP for 100 ns, and a feedforward capacitor from VCTRL to
+  the master's gate made the 5 MHz response worse (-9.5 to -11.7%); both were removed.
+- **A plain inverter read the ring with a 14% duty cycle.** The shared lower rail lifts the ring's
+  swing to centre 0.1 to 0.25 V above VDD_OSC/2, up to 0.5 V at ff_hot. An inverter on the ring's
+  own rails still gave 16%. A self-biased first stage through a 30 fF capacitor with 65 kohm of
+  feedback, behind a 6 um header, holds 45 to 51% on the schematic. An NMOS switch in its feedback
+  was off at mid-rail at ss_cold, and a 0.6 um / 0.3 um stage lost its swing above 2.3 GHz.
+- **The ring's power-down pull-ups fed the starving NMOS.** With the ring parked high the 180 um of
+  starving NMOS leaked 3.1 uA at ff_hot. The pull-ups are removed and the ring floats powered down
+  (0.36 uA for the core at ff_hot, schematic). This drops the stated power-down state of the ring
+  that the plan's review asked for, so it is listed as open.
+- **The drawn buffer does not swing at the ss top.** On the extracted revision at ss_hot and VCTRL
+  of 0.93 V the ring runs at 3.95 GHz with full swing, its buffer input swings 0.12 to 0.98 V, but
+  the first stage's output only 0.31 to 0.76 V and OUT stays below 0.2 V, so vco_tune counts one
+  step with a full-swing carrier at ss_hot and none at ss_cold. Scratch edits of the extracted
+  netlist at the same point: a first stage twice as wide with a 40 fF coupling capacitor gave 0.13
+  to 0.89 V there and OUT up to 0.5 V; doubling the second stage as well swung its output 0.16 to
+  1.07 V but centred it at 0.65 V, so OUT reached 0.66 V with a 24% duty cycle, and a third stage
+  1.5 times wider did not help (5%). The header in series with the first stage's PMOS puts its
+  threshold, where it biases itself, below the second stage's. Open: a buffer sized for the drawn
+  ring's top speed, about 4 GHz at ss, whose stages share one threshold.
+- **The drawn converter does not regulate at the bottom at ss_cold.** Over the first four tune
+  steps FB sits at 0.40 to 0.49 V while VCTRL steps from 0.15 to 0.41 V, so the extracted tune
+  curve starts at 3.06 GHz. The converter's sub-microampere nodes (the followers, tails,
+  degeneration and the master's gate) carry 30 to 75 fF of wiring each. Keeping the high-impedance
+  nets apart halved the coupling (d1 to d2 from 15 to 6 fF, fb to pb from 14 to 4 fF) and mended
+  most of ss_hot. Open: a converter floorplan with short routes on those nodes.
 - **A width written as ``w={expr}u`` is in metres.** ngspice drops the unit after a brace
   expression, which gave -15 A and an 8 m capacitor in a scratch deck. Widths are written as
   ``w={expr*1e-6}``.
@@ -243,6 +330,24 @@ Drawn core
 - **The extracted core simulates three times slower.** Magic extracts each finger as a transistor
   of its own, so vco_tune went from 28 to 91 s at tt. The whole transmitter slows about 1.3 times,
   because the sub-carrier's devices are unchanged.
+
+- **NW.b1 between the VDDF and VDDR wells of the revision.** The gap was measured between columns,
+  not between well edges. It now counts the 0.31 um overlap of each well.
+- **Minimum area on Metal2 and Metal3 in the revision.** Single-point buffer jumpers and the
+  coupling capacitor's top-plate via left small pads. Single points are skipped and the via pad
+  grown.
+- **LU.b in the revision.** The ring's NMOS sat more than 20 um from a ptap. Ptaps were added under
+  the capacitor and at the block's end.
+- **Riser clashes in the revision's channels.** Nets fed from both sides crossed in the same channel,
+  which the script's own net check caught. Those tracks are ordered for the fewest clashes, and the
+  degeneration resistors left the ring's channel.
+- **OUT missed an NMOS drain.** A drop was skipped when one of its drains also had a tap.
+- **A reversed ring still matched LVS.** Once the ring lost its pull-ups its three stages are equal,
+  so the planted slip of the revision lands each gate on its own stage's output instead.
+- **Grounded shields cost more than they saved.** On 9 um / 6 um inverters, shields on both sides at
+  0.6 um pitch gave 3.9 to 5.4 fF to VSS and shields between the nodes only 3.1 to 3.7 fF, against
+  2.0 to 2.7 fF with plain 1 um spacing at 0.93 fF between nodes at most, so the drawing spaces its
+  Metal4 tracks.
 
 Benches and run time
 --------------------

@@ -277,52 +277,132 @@ wiring against a few fF of device capacitance on the small inverters. ``make tun
      - 5.21 GHz
      - 7.8%
 
-That result bounds the ring itself. A schematic ring with the starving devices fully on and 3 fF
-added on each node reaches 3.0 GHz at ss_cold with today's inverters and 3.3 GHz with 4 um by 3 um
-ones, before the bias generator's 6%. The old drawn core, with 7 um inverters, reached 3.24 GHz
-there. A three-stage ring of inverters with this buffer therefore cannot reach the 3.5 GHz row at
-ss_cold once it is drawn, whatever drives its current. A ring whose period is four stage delays
-does not help either: two pseudo-differential stages with cross-coupled loads on the same rails and
-the same 3 fF a node run at 3.25 GHz at best at ss_cold (4 um by 3 um inverters, latches at 0.6 of
-their size), and with weaker latches they stop in a latched state. So the ss top looks out of
-reach for a drawn ring at 1.08 V, and the best drawn figure stays the old core's 3.24 GHz.
+That first drawing was taken as a bound on the ring itself, from schematic sweeps that stopped at
+4 um inverters, where the wiring still outweighs the devices. The bound was wrong, and the ring was
+resized against the drawn wiring (next section, and the sweep in the failure notes).
+
+The resized revision
+--------------------
+
+The ring now has 7 um / 10.5 um inverters in 4 and 6 fingers on 3 x 60 um starving NMOS with 8 um
+wide rppd degeneration, a 100 um XPS, and 300 fF on each shared rail. Past 8 um the inverters stop
+helping, and with small rail devices the ring saturates near 3.4 GHz at ss whatever its inverters.
+The converter runs on 78 kohm of rppd with 14 um and 28 um output PMOS at 0.35 um, and the master
+is 1/50 of the ring. Its compensation sits on the output PMOS gates (74 fF to the inverted enable,
+which also kicks them at the edge, and 14 fF to VDD), so no charge of the feedback node reaches the
+master. The buffer's first stage is self-biased through 30 fF with 65 kohm of feedback, behind a
+header, because the shared lower rail lifts the ring's swing well above VDD_OSC/2. The ring has
+no pull-ups and floats when powered down.
+
+Tune curve of the schematic with the estimated wiring (4 fF to VSS and 1.5 fF to each other ring
+node), VTUNE from 0.15 V to VDD_OSC less 0.15 V, a 150 ns first step and 40 ns steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At 0.15 V
+     - Top
+     - VCTRL of 3.25 GHz
+     - Gain there
+     - Bias ratio, worst
+     - Loop margin, worst
+   * - tt
+     - 1.95 GHz
+     - 5.54 GHz
+     - 0.345 V
+     - 6.2 GHz/V
+     - 5.0%
+     - 55 degrees or more
+   * - ss_cold
+     - 1.37 GHz
+     - 3.535 GHz
+     - 0.573 V
+     - 1.5 GHz/V
+     - 5.9%
+     - 55 degrees or more
+   * - ss_hot
+     - 1.55 GHz
+     - 3.545 GHz
+     - 0.558 V
+     - 1.6 GHz/V
+     - 6.27%
+     - 55 degrees or more
+   * - ff_hot
+     - 2.64 GHz
+     - 7.80 GHz
+     - 0.223 V
+     - 8.0 GHz/V
+     - 4.7%
+     - 50.1 degrees
+
+OUT swings 96 to 97% of VDD_OSC with a 50 to 51% duty cycle at 0.15 V at every corner. FB sits
+-3.7 and +4.8 mV from VCTRL at the ss_cold and ss_hot 3.25 GHz points. The carrier is within 1% of
+final 39 to 150 ns after EN at the bottom and 131 to 174 ns at the top, the ss tops slowest. Ten
+seeds at tt give 1.83 to 2.15 GHz at the bottom, 5.47 to 5.61 GHz at the top and a bias ratio of
+4.87 to 5.12%. Powered down the core draws 0.36 uA at ff_hot at both ends of VTUNE. At 3.25 GHz at
+tt the ring takes 469 uA and the buffer 195 uA. These runs are design decks and ``signoff sim`` of
+the tune curve on the schematic, and none is in CI.
+
+The ss top misses the 3.6 GHz aim by about 60 MHz, and the compressed top leaves little gain above
+3.25 GHz at ss (1.5 GHz/V), so a sweep to 3.55 GHz sits at the top of the range there. Short steps
+also read the bottom low at ss_cold (9.6% at 0.24 V against 100 ns steps), because the converter's
+unity-gain frequency falls to 6.8 MHz at 0.15 V.
+
+The drawing
+-----------
+
+``layout/vco_core_tune_path.py`` draws the resized revision in 87.2 um by 160.5 um, with zero DRC
+errors and an LVS match. The three stages are identical columns, each PMOS over its NMOS, in the
+order 1, 3, 2, so the node that also drives the buffer stays short. The ring nodes run on Metal4
+tracks 0.8 um apart between the rows, and the converter's high-impedance nets keep free tracks of
+their own. ``make tune-path-wiring`` prints the ring nodes' wiring from the extracted netlist: 1.8
+to 2.7 fF to VSS, 3.0 to 3.6 fF to other nets (mostly the shared rails inside the inverters) and
+0.80 fF at most between ring nodes. The extracted ring runs faster than the estimate, 3.95 GHz at
+the ss_hot top, but the drawn core does not yet work there:
+
+- the buffer's first stage cannot follow a 4 GHz ring, so OUT stays below 0.2 V at the ss_hot top
+  and vco_tune counts one full-swing step at ss_hot and none at ss_cold;
+- at ss_cold the converter does not regulate over the first four steps (FB 0.40 to 0.49 V while
+  VCTRL steps from 0.15 to 0.41 V), because its sub-microampere nodes carry 30 to 75 fF of wiring.
+
+At tt the extracted curve leaves out 6 of 10 steps on the same buffer limit. One extracted vco_tune
+run costs about 190 CPU seconds at ss_hot.
 
 Settling of the master
 ----------------------
 
-Each step of VCTRL needs charge on the feedback node (the Miller cap and the resistor's own
-capacitance), and XPM hands the same charge to the master, so the master's gate overshoots and
-settles with a tail of about 40 ns. The tune staircase therefore reads high: at tt the deviation
-bench's curve put 3.25 GHz at 0.279 V, while the whole transmitter, settled, needs 0.323 V. The
-deviation model then gave 547 MHz at code 3 where the main run measured 682 MHz (schematic, tt,
-tx_main through ``signoff sim``). The same tail sets the 150 to 250 ns wake.
+In the first built revision each step of VCTRL needed charge on the feedback node (the Miller cap
+and the resistor's own capacitance), and XPM handed the same charge to the master, so the tune
+staircase read about 7% high at tt and the sweep at 2 MHz was 1.24 times that at 0.5 MHz. With the
+compensation on the output PMOS gates the transfer from VCTRL to the master's gate falls 0.2 to
+0.4% at 2 MHz and 1.3 to 2.6% at 5 MHz (AC, schematic, four corners), and a 0.1 V triangle on VCTRL
+gives 0.973 (tt) and 0.966 (ss_hot) times the 0.5 MHz deviation at 2 MHz.
 
 Landing
 -------
 
-When the revision replaces the core, these change with it. They were made and run once on the
-schematic at tt in a scratch copy of the tree (tx_main: code 3, main 682 MHz, pout -13.3 dBm,
-ptot 1.04 mW; pd_leak 0.93 uA at ff_hot), and are not in the tree yet.
+When the revision replaces the core, these change with it. They were made once in a trial
+integration outside the tree, where tune_loop gave 62 degrees at tt with the schematic converter
+opened:
 
-- vco_tune takes the staircase of ``tune_curve.sp`` (a 300 ns first step for the wake, then 100 ns
-  steps from 0.15 V), and tune_loop joins ``signoff/lofsweep.toml`` with tune_converter in the
-  library.
-- The deviation bench's tune curve starts at 0.15 V with 100 ns steps, tx_main's search clips at
-  0.15 V and runs 250 ns, so that the carrier it reads has woken, and pd_leak's bottom is 0.15 V.
-- ``benches/bias_transfer.sp`` drives bias_gen through the converter, because bias_gen now takes
-  the master's gate.
-- The extracted vco_tune run costs about 14 CPU-minutes, against about 1.5 for the present core,
-  so the ten seeds of the mismatch rows alone would take most of CI's 180 CPU-minutes. The record
-  must shrink first, which a faster settling of the master (above) would allow.
+- the revision's files replace ``spice/bias_gen.spice``, ``ring_vco.spice``, ``rf_buffer.spice`` and
+  ``vco_core.spice`` with ``tune_converter.spice`` beside them, and its layout script replaces
+  ``layout/vco_core.py``, with the layout fault's revision hunk alone;
+- vco_tune takes the staircase of ``tune_curve.sp`` and saves ``v(xcore.fb)`` for the post's
+  ``--feedback xcore.fb``, tune_loop joins ``signoff/lofsweep.toml`` with a row of at least
+  45 degrees and includes the converter's schematic, since the extracted core has no loop to open;
+- the command benches' tune staircase runs from 0.15 V to VDD_OSC less 0.15 V in 40 ns steps after a
+  110 ns lead, tx_main's search runs 220 ns, and pd_leak's bottom is 0.15 V;
+- ``benches/bias_transfer.sp`` drives bias_gen through the converter, and the figure's reference
+  line becomes VDD less the master's gate.
 
 What is still open:
 
-- The ring's speed once drawn (above), which keeps cover_high open at both ss corners.
-- The master's settling, which biases the tune curves and the deviation model.
-- The trim placement. At ss the 3.25 GHz point lies at 85% of the ring's top, so the gain there is
-  2.2 to 2.3 GHz/V against 7.0 GHz/V at ff_hot. Together with the sub-carrier's PTAT window this
-  asks for about 4.7 times of code range against the 3.05 times built. A window that does not
-  follow temperature (the PTAT current plus a VGS / R share) would ask for about 3.1 times, with tt
-  near code 2, and one code would then serve ss from -20 to 85 C.
-- The bias ratio at ff_hot (7.3%) keeps less than the 1% for mismatch that the review asks for.
-- The wake, 150 to 250 ns against the 100 ns aim of the bias and ring.
+- The buffer and the converter of the drawing at the ss corners (above), which keep the revision
+  out of the core and cover_high open at both ss corners in CI.
+- The ring's stated power-down state, dropped with the pull-ups.
+- The trim placement. At ss the 3.25 GHz point lies near the ring's top, so the gain there is about
+  1.5 GHz/V against 8.0 GHz/V at ff_hot, more than five times, against the 3.05 times of code
+  range built.
+- The short tune steps at the ss_cold bottom.

@@ -21,42 +21,48 @@ C. E. Saavedra, IET Circuits, Devices and Systems, vol. 12, no. 3, 2018), sectio
 
 ## Results
 
-Figures from the clean-clone CI runs of 2026-12-22 (`bash .ci/run` with an empty HOME, on commits
-e7992cd and bccab73, which gave the same values), at tt unless a corner is named. Every bench that holds vco_core simulates its extracted
-netlist, and the sub-carrier and the output stage are schematics. CI prints every figure again, and
+Figures from `signoff run` of both configurations on a clean clone of commit 8daeb1f (2026-12-22),
+at tt unless a corner is named. Every bench that holds vco_core simulates the extracted direct-drive
+core, and the sub-carrier and the output stage are schematics. CI prints every figure again, and
 `signoff/pending` lists what is open with its reason.
 
 | Row | Limit | tt | Worst corner | State |
 |---|---|---|---|---|
-| cover_low, lowest carrier | at most 3.0 GHz | 1.77 GHz | 3.72 GHz at ff_hot | open at ff_hot |
+| cover_low, lowest carrier | at most 3.0 GHz | 2.48 GHz | 3.73 GHz at ff_hot | open at ff_hot |
 | cover_high, highest carrier | at least 3.5 GHz | 5.21 GHz | 3.20 GHz at ss_hot | open at ss_hot and ss_cold (3.24 GHz) |
 | cover_wide (stretch), highest carrier | at least 4.5 GHz | 5.21 GHz | | met |
 | bias_ratio, bias over ring current | at most 8% | 2.56% | 3.80% at ff_hot | met, 4.2 points to spare |
-| cover_low_mc, cover_high_mc, bias_ratio_mc (10 seeds) | as above | 2.00 GHz, 5.14 GHz, 2.68% worst | | met |
-| pout, CW power at 3.25 GHz | at least -17 dBm | -13.82 dBm | not measured | open at the corners |
+| cover_low_mc (10 seeds) | at most 3.0 GHz | 2.43 to 2.80 GHz | | met, 0.20 GHz to spare |
+| cover_high_mc (10 seeds) | at least 3.5 GHz | 3.57 to 5.26 GHz | | met, 0.07 GHz to spare |
+| bias_ratio_mc (10 seeds) | at most 8% | 2.41 to 2.68% | | met |
+| pout, CW power at 3.25 GHz | at least -17 dBm | -13.82 dBm | -13.86 dBm at ss_cold; not measured at ss_hot, ff_hot | open at ss_hot and ff_hot |
 | ptot, both supplies | at most 2.4 mW | 1.44 mW | | met, 0.96 mW to spare |
-| main_tt, swept span | 500 to 700 MHz | 597 MHz | | met |
-| main, swept span | 500 to 700 MHz | 597 MHz | not measured | open at the corners |
-| main_pmin, least power over the sweep | at least -17 dBm | -14.28 dBm | not measured | open at the corners |
+| main_tt, swept span | 500 to 700 MHz | 588 MHz | | met |
+| main, swept span | 500 to 700 MHz | 588 MHz | not measured at ss_cold, ss_hot, ff_hot | open at the corners |
+| main_pmin, least power over the sweep | at least -17 dBm | -14.25 dBm | not measured at ss_cold, ss_hot, ff_hot | open at the corners |
 | settle, wake to 1% and 1 dB | at most 500 ns | 29 ns | 98 ns at ss_cold; not measured at ff_hot | open at ff_hot |
 | pd, powered down | at most 3 uA | 0.008 uA | 0.51 uA at ff_hot | met, 2.5 uA to spare |
 | pa_start, PA bias from zero current | at most 500 ns | 68 ns | 146 ns at ss_cold | met |
 | sc_start, sub-carrier reference from zero current | at most 500 ns | 37 ns | 59 ns at ss_hot | met |
 | pa_stab, least real part at the RF pin | at least 0 ohm | 118 ohm | 109 ohm at ss_hot | met |
-| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 617 MHz | not measured | open at the corners |
-| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 603 MHz | not measured | open at the corners |
-| dev2_mc, deviation at 2 MHz (5 seeds) | 500 to 700 MHz | 579 to 642 MHz | | met |
+| pa_loop_pm (project row), output stage's bias loop | at least 45 degrees | 61.0 degrees | 61.0 degrees at tt | met |
+| dev05, deviation at 0.5 MHz (model) | 500 to 700 MHz | 625 MHz | 185 MHz at ss_cold; not measured at ss_hot, ff_hot | open at the corners |
+| dev2, deviation at 2 MHz (model) | 500 to 700 MHz | 614 MHz | 184 MHz at ss_cold; not measured at ss_hot, ff_hot | open at the corners |
+| dev2_mc, deviation at 2 MHz (5 seeds) | 500 to 700 MHz | 559 to 594 MHz | | met |
 | model_agree | at most 3% | | | model not built |
 | psd (stretch) | at most -41 dBm/MHz | | | model not built |
 | vco_core cover_high, extracted core alone | at least 3.5 GHz | 5.21 GHz | 3.20 GHz at ss_hot | open at ss_hot and ss_cold |
 
-In the main run at tt the trim picks code 4, the triangle runs at 1.96 MHz, and the carrier sweeps
-from 2.97 to 3.57 GHz. The oscillator supply takes 0.69 mW and the output stage 0.76 mW. The
-3.25 GHz carrier sits at VTUNE = 0.558 V with a VCO gain of 5.5 GHz/V. After an upset of half the
+In the main run at tt the trim picks code 4, the triangle runs at 1.97 MHz, and the carrier sweeps
+from 2.97 to 3.56 GHz. The oscillator supply takes 0.68 mW and the output stage 0.76 mW. The
+3.25 GHz carrier sits at VTUNE = 0.556 V with a VCO gain of 5.4 GHz/V. After an upset of half the
 last code's triangle the carrier settles within 1% and 1 dB in 29 ns at tt, 98 ns at ss_cold and
-73 ns at ss_hot. At ss_cold and ss_hot the 3.25 GHz channel needs VTUNE of 1.03 V, beyond the top
-of the range, so tx_main and deviation stop there, and at ff_hot the range holds no 3.25 GHz point.
-Both come from the tune path.
+73 ns at ss_hot. vco_tune counts a tune step only where OUT swings 80% of VDD_OSC with a duty cycle
+of 40 to 60%. The direct-drive core's top steps at tt sit near 40% duty, so three seeds lose their
+upper steps (eight of twelve on the worst), and cover_high_mc reads 3.57, 3.66 and 4.04 GHz there. At ss_cold the channel sits at VTUNE =
+0.93 V with 1.40 GHz/V, so the last code gives only 185 MHz of deviation and its triangle is too slow
+for tx_main's 480 ns main run. At ss_hot the channel needs 1.035 V, beyond the tune curve, and at
+ff_hot the range holds no 3.25 GHz point. All of these come from the direct-drive tune path.
 
 The blocks' own short benches work at every corner and at six crossings of the ranges (ss at
 1.32 V, ff at 1.08 V, each supply at its opposite extreme, each passive corner against the other MOS
@@ -71,16 +77,25 @@ the slow corners, and eight sizings of this path could not close both ends (`doc
 Every row that is open at the corners follows from this.
 
 A revision of vco_core with a threshold-free converter is built in `spice/tune_path/` and runs
-outside CI through `make tune-path`. An amplifier forces VCTRL across 500 kohm of rppd, a copy of
+outside CI through `make tune-path`. An amplifier forces VCTRL across 78 kohm of rppd, a copy of
 that current feeds a master NMOS, and the ring's three inverters share starved rails whose current
-is 100 times the master's. On the schematic it covers every corner over 0.15 V to VDD_OSC less
-0.15 V (2.00 to 2.44 GHz at the bottom, 3.80 and 3.83 GHz at the ss tops, 4.6 to 7.3% bias ratio,
-53 degrees or more of loop phase margin). It is not in the core yet. Its first drawing
-(`layout/vco_core_tune_path.py`, DRC-clean and LVS-matched) tops out at 3.53 GHz at tt and
-2.24 GHz at ss_cold extracted, because the wiring on each ring node outweighs the small inverters,
-and schematic sweeps with 2 to 3 fF of wiring on each ring node show that no three-stage inverter
-ring with this buffer reaches 3.5 GHz at ss_cold once drawn. The master's slow settling also reads
-the tune curve high. The note `doc/tune_path.rst` holds the design, its runs and what is open.
+is 50 times the master's. Its ring was sized against the drawn wiring: 7 um / 10.5 um inverters on
+3 x 60 um starving NMOS reach 3.535 and 3.545 GHz at the ss_cold and ss_hot tops on the schematic
+with 4 fF to VSS and 1.5 fF to each neighbour on every ring node, and the sweep behind that choice is
+in `doc/failures.rst`. On that schematic the revision covers 1.37 to 2.64 GHz at 0.15 V, keeps a
+bias ratio of 6.27% or less and 50 degrees or more of loop phase margin at every corner, and its
+sweep at 2 MHz is 0.97 times that at 0.5 MHz.
+
+![Drawing of the tune-path revision of vco_core](doc/vco_core_tune_path_layout.png)
+
+Its drawing (`layout/vco_core_tune_path.py`, 87.2 um by 160.5 um, DRC-clean and LVS-matched) holds
+1.8 to 2.7 fF from each ring node to VSS and 0.80 fF at most between ring nodes, printed by
+`make tune-path-wiring` from the extracted netlist, with 3.0 to 3.6 fF more to the shared rails and
+other nets. The drawn ring runs at 3.95 GHz at the ss_hot top, faster than its estimate. The drawn
+core is not yet the core, because its buffer cannot follow a 4 GHz ring (OUT stays under 0.2 V at
+the ss_hot top) and its converter does not regulate over the bottom 0.26 V at ss_cold, where its
+sub-microampere nodes carry 30 to 75 fF of wiring. The note `doc/tune_path.rst` holds the design,
+its runs and what is open.
 
 ## The choked bias
 
@@ -124,9 +139,11 @@ run):
 Other targets: `make layout` draws vco_core into `build/gds/`, `make figures` remakes the bias
 transfer figure, `make crossings` runs the crossings and writes `doc/crossings.rst`, and
 `make long-burst` runs a 100 us burst at ff_hot. `make tune-path` draws the tune-path revision of
-vco_core and runs its tune curve and loop at four corners on the schematic (2 to 3 CPU-minutes a
-corner), then its drawn checks and its tune curve on the extracted revision (14 CPU-minutes a
-corner).
+vco_core, prints its ring-node wiring (`make tune-path-wiring`), runs its tune curve and loop at four
+corners on the schematic (about 1 CPU-minute a corner for the tune curve), then its drawn checks, its
+planted layout fault and its tune curve on the extracted revision (about 3 CPU-minutes a corner).
+`make tune-path-picture` redraws `doc/vco_core_tune_path_layout.png`. `make crossings` also checks
+that one trim code serves both ss temperatures, which CI no longer runs.
 
 The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, KLayout, Magic,
 Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `make` builds a Python venv with numpy, scipy,
@@ -135,14 +152,17 @@ signed off. While rows of the specification stay open the verdict is SIGNOFF OPE
 
 ## CI time
 
-The clean-clone CI run of 2026-12-22 on commit bccab73 took 28.5 minutes of wall time and
-160 CPU-minutes (159.6 user, 0.4 system) for `make check` on 8 cores. That is within the 30 minute
-aim and the 180 CPU-minutes that let CI land on a two-core machine, but three corners of tx_main and
-deviation and one of tx_wake still stop early, and an earlier run of the same day with a review's
-simulations beside it took 33.0 minutes. When the corners run, and when the tune-path revision
-brings its longer tune staircase (about 14 CPU-minutes for each extracted vco_tune run), the time
-will grow past both. tx_main at tt is the longest bench. Its 1 us main run of the whole transmitter,
-with the extracted core, runs at 0.96 CPU seconds per simulated ns (trapezoidal integration, a 10 ps
+The benches keep no store of runs, so each one simulates every run it reads. `signoff run` of both
+configurations on a clean clone of commit 8daeb1f (8 cores) spent 16.8 minutes on the models
+configuration's benches and 3.0 minutes on the drawn core's, and its ngspice runs took
+123 CPU-minutes of analysis time. The CPU-minutes of the whole clean-clone CI run are recorded when it
+runs. The trim search, shorter swing and main runs and tx_main's power taken from its search run
+cut the command benches by about 40% at tt against the same benches with the store taken out. When the
+tune-path revision lands, every corner of tx_main, tx_wake and deviation will run in full, and the
+extracted revision's tune curve costs about 190 CPU seconds a run against about 105 for the
+present core, so an estimate of 237 to 260 CPU-minutes for the whole run puts it past the 180 that
+let CI land on a two-core machine. tx_main's 480 ns main run of the whole transmitter, with the
+extracted core, runs at about 0.6 CPU seconds per simulated ns (trapezoidal integration, a 10 ps
 step bound, one thread). The extracted core alone with its output stage runs about three times
 slower than its schematic, because Magic extracts every finger as a transistor of its own.
 
@@ -152,9 +172,9 @@ slower than its schematic, because Magic extracts every finger as a transistor o
 |---|---|
 | `spice/` | one subcircuit a block: `subcarrier`, `vco_core` (with `bias_gen`, `ring_vco`, `rf_buffer`), `pa`, and the top `lofsweep_tx`; `spice/tune_path/` holds the revision of vco_core with the tune converter |
 | `benches/` | ngspice decks, the bodies that the command benches include, the L-match fixture `lmatch.spice`, and `crossings.toml`, `tune_path.toml` and `tune_path_core.toml` for the runs outside CI |
-| `lofsweep/` | measurement: frequency from interpolated crossings, power from an FFT, settling, the trim choice, the command benches, the crossing report and the bias figure |
+| `lofsweep/` | measurement: frequency from interpolated crossings, power from an FFT, settling, the trim search, the command benches, the ring-node wiring of an extracted netlist, the crossing report and the bias figure |
 | `tests/` | pytest cases of the measurement, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `layout/` | `vco_core.py`, the drawn core from the kit's PCells, and `vco_core_tune_path.py`, the first drawing of its revision |
+| `layout/` | `vco_core.py`, the drawn core from the kit's PCells, and `vco_core_tune_path.py`, the drawing of its resized revision |
 | `signoff/` | the configurations `lofsweep.toml` (models) and `vco_core.toml` (analog), the copies of the locked limits, and `pending` |
 | `doc/` | the review table, the failure notes, the tune-path note, the crossing runs and the figures |
 
