@@ -442,9 +442,9 @@ core) showed no fault.
      - A PMOS bias that tracks the starving NMOS at every corner, or a self-biased first buffer
        stage. vco_tune should ask for about 80% of VDD_OSC at OUT and a 40 to 60% duty cycle.
      - vco_tune with a swing and duty check at every corner (the post leaves out a step under 80%
-       of VDD_OSC or outside 40 to 60%). The resized revision's self-biased buffer input gives 96
-       to 97% and 50 to 51% at 0.15 V at every corner on the schematic, but its drawing loses the
-       carrier at the ss tops (failure notes). Open.
+       of VDD_OSC or outside 40 to 60%). The resized revision's self-biased buffer input, with all
+       three stages on one header, keeps 80% up to 3.64 and 3.75 GHz at the ss tops and 50 to 51%
+       duty at 0.15 V at every corner on the extracted revision. Open until it lands.
    * - R2
      - The sweep grows with the sub-carrier's rate. A 0.125 V triangle on VCTRL gives 768 MHz
        peak to peak at 0.5 MHz and 953 MHz at 2 MHz at tt (1.24 times), 778 and 971 MHz at
@@ -523,8 +523,10 @@ this review.
      - The ring sweep is in the failure notes (VCO core). 7 um / 10.5 um inverters on 3 x 60 um
        starving NMOS and a 100 um XPS give 3.535 and 3.545 GHz at the ss_cold and ss_hot tops
        through the converter (tune curve, schematic with the estimated wiring), short of the
-       3.6 GHz aim and above the 3.5 GHz row. The drawn ring runs at 3.95 GHz at the ss_hot top
-       (extracted). Open: the revision is not the core yet.
+       3.6 GHz aim and above the 3.5 GHz row. The drawn revision, with its buffer on one shared
+       header, reaches 3.64 GHz at ss_cold and 3.75 GHz at ss_hot with 80% swing at OUT
+       (vco_tune on the extracted revision, ``make tune-path``). Open: the revision is not the
+       core yet.
    * - V2
      - The converter's full scale was set for the small ring. With 6 um / 9 um inverters the
        carrier at ss_hot tops out at 2.26 GHz at 0.93 V (292 uA), and FB sits 104 mV above VCTRL,
@@ -565,7 +567,8 @@ this review.
      - blocks the corner rows in CI
      - The revision becomes the core, with one set of block files, one layout script and one
        vco_core configuration, and the layout fault remade on it.
-     - Open. The revision's drawn core loses its carrier at the ss tops (the buffer) and does not
-       regulate at the ss_cold bottom (the converter), so CI still signs off the direct drive, and
+     - Open. The revision's drawn converter does not settle at the ss_cold bottom, its ring
+       floats powered down, and its benches' CPU time with every corner running is estimated past
+       the budget, so CI still signs off the direct drive, and
        the revision stays in ``spice/tune_path/`` and ``layout/vco_core_tune_path.py`` with
        ``make tune-path``.

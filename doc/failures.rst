@@ -292,16 +292,19 @@ VCO core
   starving NMOS leaked 3.1 uA at ff_hot. The pull-ups are removed and the ring floats powered down
   (0.36 uA for the core at ff_hot, schematic). This drops the stated power-down state of the ring
   that the plan's review asked for, so it is listed as open.
-- **The drawn buffer does not swing at the ss top.** On the extracted revision at ss_hot and VCTRL
-  of 0.93 V the ring runs at 3.95 GHz with full swing, its buffer input swings 0.12 to 0.98 V, but
-  the first stage's output only 0.31 to 0.76 V and OUT stays below 0.2 V, so vco_tune counts one
-  step with a full-swing carrier at ss_hot and none at ss_cold. Scratch edits of the extracted
-  netlist at the same point: a first stage twice as wide with a 40 fF coupling capacitor gave 0.13
-  to 0.89 V there and OUT up to 0.5 V; doubling the second stage as well swung its output 0.16 to
-  1.07 V but centred it at 0.65 V, so OUT reached 0.66 V with a 24% duty cycle, and a third stage
-  1.5 times wider did not help (5%). The header in series with the first stage's PMOS puts its
-  threshold, where it biases itself, below the second stage's. Open: a buffer sized for the drawn
-  ring's top speed, about 4 GHz at ss, whose stages share one threshold.
+- **The drawn buffer did not swing at the ss top.** On the extracted revision at ss_hot and VCTRL
+  of 0.93 V the ring runs at 3.95 GHz with full swing and the buffer input swings 0.12 to 0.98 V,
+  but the first stage's output swung only 0.31 to 0.76 V and OUT stayed below 0.2 V, so vco_tune
+  counted one step with a full-swing carrier at ss_hot and none at ss_cold. Scratch edits of the
+  extracted netlist at the same point: a first stage twice as wide with a 54 fF coupling capacitor
+  gave 0.13 to 0.89 V there and OUT up to 0.5 V; doubling the second stage as well swung its output
+  0.16 to 1.07 V but centred it at 0.65 V, so OUT reached 0.66 V with a 24% duty cycle, and a third
+  stage 1.5 times wider did not help (5%). The header in series with the first stage's PMOS put its
+  threshold, where it biases itself, below the second stage's. All three stages now hang on one
+  20 um header, so they share one threshold, with the first stage doubled, 54 fF of coupling, and
+  4 um / 2 um and 6 um / 3 um drivers. OUT is pulled low powered down, since the stages behind the
+  header float. The extracted revision then keeps 80% of VDD_OSC up to 3.64 GHz at ss_cold and
+  3.75 GHz at ss_hot (81 to 88% there, 73 to 79% at the 3.8 to 3.9 GHz top steps, duty 51 to 61%).
 - **The drawn converter does not regulate at the bottom at ss_cold.** Over the first four tune
   steps FB sits at 0.40 to 0.49 V while VCTRL steps from 0.15 to 0.41 V, so the extracted tune
   curve starts at 3.06 GHz. The converter's sub-microampere nodes (the followers, tails,

@@ -290,9 +290,9 @@ helping, and with small rail devices the ring saturates near 3.4 GHz at ss whate
 The converter runs on 78 kohm of rppd with 14 um and 28 um output PMOS at 0.35 um, and the master
 is 1/50 of the ring. Its compensation sits on the output PMOS gates (74 fF to the inverted enable,
 which also kicks them at the edge, and 14 fF to VDD), so no charge of the feedback node reaches the
-master. The buffer's first stage is self-biased through 30 fF with 65 kohm of feedback, behind a
-header, because the shared lower rail lifts the ring's swing well above VDD_OSC/2. The ring has
-no pull-ups and floats when powered down.
+master. The buffer's first stage is self-biased through a coupling capacitor with 65 kohm of
+feedback, because the shared lower rail lifts the ring's swing well above VDD_OSC/2, and all three
+buffer stages hang on one header. The ring has no pull-ups and floats when powered down.
 
 Tune curve of the schematic with the estimated wiring (4 fF to VSS and 1.5 fF to each other ring
 node), VTUNE from 0.15 V to VDD_OSC less 0.15 V, a 150 ns first step and 40 ns steps:
@@ -336,7 +336,8 @@ node), VTUNE from 0.15 V to VDD_OSC less 0.15 V, a 150 ns first step and 40 ns s
      - 4.7%
      - 50.1 degrees
 
-OUT swings 96 to 97% of VDD_OSC with a 50 to 51% duty cycle at 0.15 V at every corner. FB sits
+With the first buffer (30 fF of coupling, a header on the first stage alone) OUT swings 96 to 97%
+of VDD_OSC with a 50 to 51% duty cycle at 0.15 V at every corner. FB sits
 -3.7 and +4.8 mV from VCTRL at the ss_cold and ss_hot 3.25 GHz points. The carrier is within 1% of
 final 39 to 150 ns after EN at the bottom and 131 to 174 ns at the top, the ss tops slowest. Ten
 seeds at tt give 1.83 to 2.15 GHz at the bottom, 5.47 to 5.61 GHz at the top and a bias ratio of
@@ -352,22 +353,68 @@ unity-gain frequency falls to 6.8 MHz at 0.15 V.
 The drawing
 -----------
 
-``layout/vco_core_tune_path.py`` draws the resized revision in 87.2 um by 160.5 um, with zero DRC
+``layout/vco_core_tune_path.py`` draws the resized revision in 87.2 um by 163.0 um, with zero DRC
 errors and an LVS match. The three stages are identical columns, each PMOS over its NMOS, in the
 order 1, 3, 2, so the node that also drives the buffer stays short. The ring nodes run on Metal4
 tracks 0.8 um apart between the rows, and the converter's high-impedance nets keep free tracks of
 their own. ``make tune-path-wiring`` prints the ring nodes' wiring from the extracted netlist: 1.8
 to 2.7 fF to VSS, 3.0 to 3.6 fF to other nets (mostly the shared rails inside the inverters) and
 0.80 fF at most between ring nodes. The extracted ring runs faster than the estimate, 3.95 GHz at
-the ss_hot top, but the drawn core does not yet work there:
+the ss_hot top.
 
-- the buffer's first stage cannot follow a 4 GHz ring, so OUT stays below 0.2 V at the ss_hot top
-  and vco_tune counts one full-swing step at ss_hot and none at ss_cold;
-- at ss_cold the converter does not regulate over the first four steps (FB 0.40 to 0.49 V while
-  VCTRL steps from 0.15 to 0.41 V), because its sub-microampere nodes carry 30 to 75 fF of wiring.
+The buffer first drawn could not follow that ring (OUT under 0.2 V at the ss_hot top). Its three
+stages now hang on one 20 um header, so they share one threshold, the first stage is doubled behind
+54 fF, and the drivers are 4 um / 2 um and 6 um / 3 um. vco_tune on the extracted revision
+(``signoff sim benches/tune_path_core.toml vco_tune``, a step counted only with 80% of VDD_OSC and
+40 to 60% duty at OUT):
 
-At tt the extracted curve leaves out 6 of 10 steps on the same buffer limit. One extracted vco_tune
-run costs about 190 CPU seconds at ss_hot.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest
+     - Highest
+     - VCTRL of 3.25 GHz
+     - Gain there
+     - Bias ratio
+     - Steps left out
+   * - tt
+     - 2.48 GHz
+     - 6.03 GHz
+     - 0.325 V
+     - 8.8 GHz/V
+     - 5.0%
+     - none
+   * - ss_cold
+     - 2.98 GHz
+     - 3.64 GHz
+     - not given
+     - not given
+     - 4.7%
+     - the top three (73 to 79%)
+   * - ss_hot
+     - 1.91 GHz
+     - 3.75 GHz
+     - 0.453 V
+     - 3.3 GHz/V
+     - 5.5%
+     - the top two (77 and 79%)
+   * - ff_hot
+     - 2.73 GHz
+     - 8.46 GHz
+     - 0.207 V
+     - 8.8 GHz/V
+     - 4.7%
+     - none
+
+At 3.25 GHz at tt the ring takes 425 uA and the buffer 270 uA, over the buffer's 250 uA budget.
+The ss_cold curve is not monotonic at the bottom (2.98, 3.19 and 3.32 GHz over the first three
+steps, then 3.01 GHz at 0.41 V), because the drawn converter does not settle there within the
+steps: FB sat at 0.40 to 0.49 V while VCTRL stepped from 0.15 to 0.41 V in the first drawing. Its
+sub-microampere nodes (the followers, tails, degeneration and the master's gate) carry 30 to 75 fF
+of wiring each. Keeping the high-impedance nets apart halved the coupling (d1 to d2 from 15 to
+6 fF, fb to pb from 14 to 4 fF) and mended most of ss_hot, where only the first step still reads
+high. Each extracted vco_tune run costs about 190 CPU seconds.
 
 Settling of the master
 ----------------------
@@ -399,10 +446,12 @@ opened:
 
 What is still open:
 
-- The buffer and the converter of the drawing at the ss corners (above), which keep the revision
-  out of the core and cover_high open at both ss corners in CI.
+- The drawn converter's settling at the bottom of the range at ss (above), and a converter
+  floorplan with short routes on its high-impedance nodes.
 - The ring's stated power-down state, dropped with the pull-ups.
+- The buffer's current (270 uA at tt against 250 uA), and its swing at the 3.8 to 3.9 GHz top steps
+  at ss (73 to 79%).
 - The trim placement. At ss the 3.25 GHz point lies near the ring's top, so the gain there is about
-  1.5 GHz/V against 8.0 GHz/V at ff_hot, more than five times, against the 3.05 times of code
-  range built.
-- The short tune steps at the ss_cold bottom.
+  1.5 GHz/V on the schematic and 3.3 GHz/V extracted at ss_hot against 8.8 GHz/V at ff_hot, more
+  than the 3.05 times of code range built.
+- The CPU time of CI once every corner runs on the revision (estimated at 237 to 260 CPU-minutes).

@@ -78,16 +78,16 @@ SIZES = [
     # buffer
     ("XBPE", "pmos", "0.5u", "0.13u", 1),
     ("XBNE", "nmos", "0.3u", "0.13u", 1),
-    ("XBCC", "cmim", "4.5u", "4.5u", 1),
+    ("XBCC", "cmim", "6u", "6u", 1),
     ("XBRF", "rhigh", "0.5u", "20u", 1),
-    ("XBPH", "pmos", "6u", "0.13u", 2),
+    ("XBPH", "pmos", "20u", "0.13u", 4),
     ("XBNPD", "nmos", "0.3u", "0.13u", 1),
-    ("XBP1", "pmos", "1.2u", "0.13u", 1),
-    ("XBN1", "nmos", "0.6u", "0.13u", 1),
-    ("XBP2", "pmos", "2.8u", "0.13u", 2),
-    ("XBN2", "nmos", "1.4u", "0.13u", 1),
-    ("XBP3", "pmos", "4u", "0.13u", 2),
-    ("XBN3", "nmos", "2u", "0.13u", 1),
+    ("XBP1", "pmos", "2.4u", "0.13u", 2),
+    ("XBN1", "nmos", "1.2u", "0.13u", 1),
+    ("XBP2", "pmos", "4u", "0.13u", 2),
+    ("XBN2", "nmos", "2u", "0.13u", 1),
+    ("XBP3", "pmos", "6u", "0.13u", 2),
+    ("XBN3", "nmos", "3u", "0.13u", 1),
 ]
 SIZE = {row[0]: row[1:] for row in SIZES}
 
@@ -506,12 +506,12 @@ class RingBlock:
         self.enable = Column(Mos("XBPE", ("buffer_enb", "EN", "VDDF"), flip=True, into={"S": "up", "G": "up"}),
                              Mos("XBNE", ("buffer_enb", "EN", "VSS"), into=down))
         self.header = Column(Mos("XBPH", ("hs", "buffer_enb", "VDDF"), flip=True, into={"S": "up", "D": "up"}),
-                             Mos("XBNPD", ("mid1", "buffer_enb", "VSS"), into=down))
+                             Mos("XBNPD", ("OUT", "buffer_enb", "VSS"), into=down))
         self.buffers = [Column(Mos("XBP1", ("mid1", "inb", "hs"), flip=True, into=up),
                                Mos("XBN1", ("mid1", "inb", "VSS"), into={"S": "down", "G": "down", "D": "down"})),
-                        Column(Mos("XBP2", ("mid2", "mid1", "VDDF"), flip=True, into=up),
+                        Column(Mos("XBP2", ("mid2", "mid1", "hs"), flip=True, into=up),
                                Mos("XBN2", ("mid2", "mid1", "VSS"), into=down)),
-                        Column(Mos("XBP3", ("OUT", "mid2", "VDDF"), flip=True, into={"S": "up", "D": "up"}),
+                        Column(Mos("XBP3", ("OUT", "mid2", "hs"), flip=True, into={"S": "up", "D": "up"}),
                                Mos("XBN3", ("OUT", "mid2", "VSS"), into=down))]
         self.coupling = Capacitor("XBCC", ("ring", "inb"))
         self.ptaps = [Tap("ptap1", "VSS") for _ in range(3)]

@@ -88,13 +88,16 @@ sweep at 2 MHz is 0.97 times that at 0.5 MHz.
 
 ![Drawing of the tune-path revision of vco_core](doc/vco_core_tune_path_layout.png)
 
-Its drawing (`layout/vco_core_tune_path.py`, 87.2 um by 160.5 um, DRC-clean and LVS-matched) holds
+Its drawing (`layout/vco_core_tune_path.py`, 87.2 um by 163.0 um, DRC-clean and LVS-matched) holds
 1.8 to 2.7 fF from each ring node to VSS and 0.80 fF at most between ring nodes, printed by
 `make tune-path-wiring` from the extracted netlist, with 3.0 to 3.6 fF more to the shared rails and
-other nets. The drawn ring runs at 3.95 GHz at the ss_hot top, faster than its estimate. The drawn
-core is not yet the core, because its buffer cannot follow a 4 GHz ring (OUT stays under 0.2 V at
-the ss_hot top) and its converter does not regulate over the bottom 0.26 V at ss_cold, where its
-sub-microampere nodes carry 30 to 75 fF of wiring. The note `doc/tune_path.rst` holds the design,
+other nets. The drawn ring runs at 3.95 GHz at the ss_hot top, faster than its estimate. Its buffer
+first lost the carrier there, and now hangs all three stages on one header so that they share one
+threshold. With that buffer the extracted revision keeps 80% of VDD_OSC at OUT up to 3.64 GHz at
+ss_cold and 3.75 GHz at ss_hot (`make tune-path`, vco_tune on the extracted revision). It is not yet
+the core, because its converter does not settle over the bottom 0.26 V at ss_cold within the tune
+steps, where its sub-microampere nodes carry 30 to 75 fF of wiring, its ring floats when powered
+down, and the benches' CPU time with every corner running is estimated past the budget. The note `doc/tune_path.rst` holds the design,
 its runs and what is open.
 
 ## The choked bias
@@ -152,19 +155,20 @@ signed off. While rows of the specification stay open the verdict is SIGNOFF OPE
 
 ## CI time
 
-The benches keep no store of runs, so each one simulates every run it reads. `signoff run` of both
-configurations on a clean clone of commit 8daeb1f (8 cores) spent 16.8 minutes on the models
-configuration's benches and 3.0 minutes on the drawn core's, and its ngspice runs took
-123 CPU-minutes of analysis time. The CPU-minutes of the whole clean-clone CI run are recorded when it
-runs. The trim search, shorter swing and main runs and tx_main's power taken from its search run
-cut the command benches by about 40% at tt against the same benches with the store taken out. When the
-tune-path revision lands, every corner of tx_main, tx_wake and deviation will run in full, and the
-extracted revision's tune curve costs about 190 CPU seconds a run against about 105 for the
-present core, so an estimate of 237 to 260 CPU-minutes for the whole run puts it past the 180 that
-let CI land on a two-core machine. tx_main's 480 ns main run of the whole transmitter, with the
-extracted core, runs at about 0.6 CPU seconds per simulated ns (trapezoidal integration, a 10 ps
-step bound, one thread). The extracted core alone with its output stage runs about three times
-slower than its schematic, because Magic extracts every finger as a transistor of its own.
+The benches keep no store of runs, so each one simulates every run it reads. The clean-clone CI run
+of commit 5586760 (2026-12-22, `bash .ci/run` with an empty HOME, 8 cores) passed 129 tests, ended
+both configurations SIGNOFF OPEN with every failure on the pending list, and took 21.0 minutes of
+wall time and 121.9 CPU-minutes (121.3 user, 0.5 system) for `make check`. That is within the 30
+minute aim and the 180 CPU-minutes that let CI land on a two-core machine. The trim search, shorter
+swing and main runs and tx_main's power taken from its search run cut the command benches by about
+40% at tt against the same benches with the store taken out. When the tune-path revision lands,
+every corner of tx_main, tx_wake and deviation will run in full, and the extracted revision's tune
+curve costs about 190 CPU seconds a run against about 105 for the present core, so an estimate of
+237 to 260 CPU-minutes for the whole run puts it past the 180. tx_main's 480 ns main run of the
+whole transmitter, with the extracted core, runs at about 0.6 CPU seconds per simulated ns
+(trapezoidal integration, a 10 ps step bound, one thread). The extracted core alone with its output
+stage runs about three times slower than its schematic, because Magic extracts every finger as a
+transistor of its own.
 
 ## Layout of the repository
 
