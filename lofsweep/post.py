@@ -172,8 +172,7 @@ def vco_tune(folder, feedback=None):
     else:
         missing.append("kvco_ghz_per_v, ring_3g25_ua, buffer_3g25_ua, vbp_line_mv and fb_less_vctrl_mv")
     if not feedback:
-        print("note: vco_tune gives no fb_less_vctrl_mv, because no feedback node is named "
-              "(the present core has no tune converter)", file=sys.stderr)
+        print("note: vco_tune gives no fb_less_vctrl_mv, because the bench names no feedback node", file=sys.stderr)
     # These figures have no row of their own, so a corner whose curve does not reach them says so and goes on.
     for item in missing:
         print(f"note: vco_tune gives no {item}", file=sys.stderr)
@@ -234,16 +233,15 @@ def fm_settling(columns, hertz):
                         f"(the first has {mean / 1e9:.4f} GHz against {hertz / 1e9:.4f} GHz)")
 
 
-def tx_wake(folder):
+def tx_wake(folder, cw="cw"):
+    """Wake figures. cw names the CW wake run that counts, the short one or the one over the whole allowance."""
     names = ["v(en)", "v(load)"]
     reference = waves.read(folder / "tx_wake_ref.txt", names)
     hertz, amplitude = final_state(reference)
     report("final_ghz", hertz / 1e9)
     report("final_dbm", measure.dbm(amplitude))
 
-    whole = folder / "tx_wake_cw_whole.txt"
-    cw = waves.read(whole if whole.is_file() else folder / "tx_wake_cw.txt", names)
-    frequency_time, amplitude_time = cw_settling(cw, hertz, amplitude)
+    frequency_time, amplitude_time = cw_settling(waves.read(folder / f"tx_wake_{cw}.txt", names), hertz, amplitude)
     report("settle_cw_freq_ns", frequency_time * 1e9)
     report("settle_cw_amp_ns", amplitude_time * 1e9)
 

@@ -58,9 +58,9 @@ def main():
         return columns
 
     final = post.final_state(wake("ref", REFERENCE, {}))
-    upset_wake(lambda name, timing: wake(name, timing, upset), final)
+    counted = upset_wake(lambda name, timing: wake(name, timing, upset), final)
     wake("fm", SWEPT, upset | {"swept": 1})
-    post.tx_wake(setting.folder)
+    post.tx_wake(setting.folder, cw=counted)
     return 0
 
 

@@ -215,14 +215,16 @@ def test_wake_times(tmp_path, capsys):
     assert found["settle_ns"] == pytest.approx(found["settle_cw_amp_ns"])
 
 
-def test_wake_reads_the_whole_cw_run_where_there_is_one(tmp_path, capsys):
+def test_wake_reads_the_cw_run_it_is_given(tmp_path, capsys):
     wake_case(tmp_path)
     t = jittered_time(900e-9, 5e-12)
     on = (t - 200e-9).clip(0)
     hertz = 3.25e9 * (1 + 0.05 * np.exp(-on / 80e-9))
     write_waves(tmp_path / "tx_wake_cw_whole.txt", {"time": t, "v(en)": 1.2 * (t > 200e-9), "v(load)": carrier(t, hertz, 0.1)})
-    post.tx_wake(tmp_path)
+    post.tx_wake(tmp_path, cw="cw_whole")
     assert figures(capsys)["settle_cw_freq_ns"] == pytest.approx(80 * np.log(5), abs=3)
+    post.tx_wake(tmp_path)
+    assert figures(capsys)["settle_cw_freq_ns"] != pytest.approx(80 * np.log(5), abs=3)
 
 
 def test_wake_off_centre_sweep_fails(tmp_path, capsys):

@@ -8,7 +8,7 @@ XCT top VSS cap_cmim w=14u l=14u                            ; 300 fF
 XCVG vg VSS cap_cmim w=14u l=14u                            ; 300 fF
 
 * STAGE 1
-XP1 out1 OUT top VDD sg13_lv_pmos w=10.5u l=0.13u ng=6      ; smallest size with 3.6 GHz at both ss corners under the drawn wiring
+XP1 out1 OUT top VDD sg13_lv_pmos w=10.5u l=0.13u ng=6      ; smallest with 3.6 GHz at both ss corners alone, starving gates at VDD, under the estimated wiring
 XN1 out1 OUT vg VSS sg13_lv_nmos w=7u l=0.13u ng=4
 XNS1 vg GN s1 VSS sg13_lv_nmos w=60u l=0.5u ng=10           ; 17 times the master
 XRD1 s1 VSS VSS rppd w=8u l=1u b=0
