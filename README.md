@@ -66,7 +66,9 @@ ff_hot the range holds no 3.25 GHz point. All of these come from the direct-driv
 
 The blocks' own short benches work at every corner and at six crossings of the ranges (ss at
 1.32 V, ff at 1.08 V, each supply at its opposite extreme, each passive corner against the other MOS
-corner), recorded by `make crossings` in `doc/crossings.rst`. There too only coverage misses.
+corner), recorded by `make crossings` on a clean clone of commit cc28067 in `doc/crossings.rst`
+(15.4 minutes of wall time, 34 CPU-minutes). There too only coverage misses, and the check that one
+trim code serves both ss temperatures stops at ss_hot, where 3.25 GHz lies beyond the tune curve.
 
 ## The tune path
 
