@@ -572,3 +572,9 @@ this review.
        the budget, so CI still signs off the direct drive, and
        the revision stays in ``spice/tune_path/`` and ``layout/vco_core_tune_path.py`` with
        ``make tune-path``.
+   * - V6
+     - A later reading found that the documents claimed a carrier from VTUNE 0.25 V, gave no EN
+       power-up order and wrote failing corner rows as unmeasured.
+     - misleads users
+     - State each as found.
+     - Fixed in the README and pending.

@@ -3,8 +3,8 @@
 lofsweep is a duty-cycled FM-UWB transmitter IP for IHP SG13G2. A data stream sets the rate of a
 triangle sub-carrier, the triangle sweeps a current-starved ring VCO across a 500 MHz channel near
 3.25 GHz, and a common-source stage with an active-inductor load drives an off-chip L-match into
-50 ohm. It wakes within half a microsecond between bursts. Every device is sg13_lv MOS, the kit's
-rppd and rhigh resistors or cap_cmim.
+50 ohm. It is specified to wake within half a microsecond between bursts. Every device is sg13_lv
+MOS, the kit's rppd and rhigh resistors or cap_cmim.
 
 The ring's PMOS bias comes from a choked complementary bias instead of a two-transistor replica. Two
 stacked subthreshold PMOS hold the bias branch to a trickle, and VBP follows VDD minus VCTRL. The
@@ -38,9 +38,9 @@ core, and the sub-carrier and the output stage are schematics. CI prints every f
 | pout, CW power at 3.25 GHz | at least -17 dBm | -13.82 dBm | -13.86 dBm at ss_cold; not measured at ss_hot, ff_hot | open at ss_hot and ff_hot |
 | ptot, both supplies | at most 2.4 mW | 1.44 mW | | met, 0.96 mW to spare |
 | main_tt, swept span | 500 to 700 MHz | 588 MHz | | met |
-| main, swept span | 500 to 700 MHz | 588 MHz | not measured at ss_cold, ss_hot, ff_hot | open at the corners |
-| main_pmin, least power over the sweep | at least -17 dBm | -14.25 dBm | not measured at ss_cold, ss_hot, ff_hot | open at the corners |
-| settle, wake to 1% and 1 dB | at most 500 ns | 29 ns | 98 ns at ss_cold; not measured at ff_hot | open at ff_hot |
+| main, swept span | 500 to 700 MHz | 588 MHz | fails at ss_cold, ss_hot, and tt at 1.08 V and -20 C; not measured at ff_hot | failing at the corners |
+| main_pmin, least power over the sweep | at least -17 dBm | -14.25 dBm | fails at ff_hot; not measured at ss_cold, ss_hot | failing at ff_hot |
+| settle, wake to 1% and 1 dB | at most 500 ns | 29 ns | 98 ns at ss_cold; fails at ff_hot | failing at ff_hot |
 | pd, powered down | at most 3 uA | 0.008 uA | 0.51 uA at ff_hot | met, 2.5 uA to spare |
 | pa_start, PA bias from zero current | at most 500 ns | 68 ns | 146 ns at ss_cold | met |
 | sc_start, sub-carrier reference from zero current | at most 500 ns | 37 ns | 59 ns at ss_hot | met |
@@ -64,6 +64,15 @@ upper steps (eight of twelve on the worst), and cover_high_mc reads 3.57, 3.66 a
 for tx_main's 480 ns main run. At ss_hot the channel needs 1.035 V, beyond the tune curve, and at
 ff_hot the range holds no 3.25 GHz point. All of these come from the direct-drive tune path.
 
+The rows written as failing without a figure were seen to fail in runs of the whole transmitter
+(extracted core, code 4 held as a static trim, VTUNE at the 3.25 GHz point or the nearest end of
+the range) that the project's benches do not make. At ss_cold and ss_hot, and at tt with both
+supplies at 1.08 V and -20 C, the swept span stays under 500 MHz. At ff_hot, where VTUNE sits at the
+bottom of the range, VCTRL dips below the edge of the carrier at the bottom of each triangle and the
+carrier stops there, so the least power falls far below -17 dBm and the carrier never settles. The
+specification's corners include the supply and temperature crossing at typical transistors, which
+neither the sign-off configuration nor the crossings run.
+
 The blocks' own short benches work at every corner and at six crossings of the ranges (ss at
 1.32 V, ff at 1.08 V, each supply at its opposite extreme, each passive corner against the other MOS
 corner), recorded by `make crossings` on a clean clone of commit cc28067 in `doc/crossings.rst`
@@ -77,6 +86,22 @@ threshold, which is about 0.2 V lower at ff_hot than at ss_cold. Over the stated
 to VDD_OSC less 0.15 V) the carrier therefore starts at 3.7 GHz at ff_hot and tops out at 3.2 GHz at
 the slow corners, and eight sizings of this path could not close both ends (`doc/failures.rst`).
 Every row that is open at the corners follows from this.
+
+At tt and at the slow corners the carrier starts only at the lowest step that vco_tune counts, well
+above the bottom of the stated range. Below that step OUT either switches with a duty cycle outside
+40 to 60% or, nearer the bottom of the range, stays high, so a user or an outer tune loop that
+starts at 0.25 V finds no carrier. The lowest counted steps, from vco_tune on the extracted core by
+`signoff sim` at commit 634964f (2026-12-23), are:
+
+| Corner | Lowest counted VTUNE | Carrier there |
+|---|---|---|
+| tt | 0.40 V | 2.48 GHz |
+| ss_cold | 0.62 V | 2.15 GHz |
+| ss_hot | 0.44 V | 1.53 GHz |
+| ff_hot | 0.33 V | 3.73 GHz |
+
+At ff_hot the 0.25 V step swings 94% of VDD_OSC but at a 65% duty cycle, so vco_tune leaves it out
+as well.
 
 A revision of vco_core with a threshold-free converter is built in `spice/tune_path/` and runs
 outside CI through `make tune-path`. An amplifier forces VCTRL across 78 kohm of rppd, a copy of
@@ -101,6 +126,15 @@ the core, because its converter does not settle over the bottom 0.26 V at ss_col
 steps, where its sub-microampere nodes carry 30 to 75 fF of wiring, its ring floats when powered
 down, and the benches' CPU time with every corner running is estimated past the budget. The note `doc/tune_path.rst` holds the design,
 its runs and what is open.
+
+## Power-up
+
+EN must be held low while the supplies ramp, and may rise only once VDD_OSC is within 1.08 to
+1.32 V. The sub-carrier's enable sequence runs on its reference current, so with EN high through a
+slow supply ramp the auto-zero ends while the comparator still lacks headroom, and the offsets it
+stores are wrong at full supply. The triangle then fails to start and stays stopped until EN is next
+held low for the least off-time (200 ns). sc_start ramps the supply with EN low, so no bench of
+the project runs this case.
 
 ## The choked bias
 
